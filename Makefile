@@ -1,0 +1,41 @@
+PYTHON ?= python3
+CONFIG := signoff/channel.toml
+CORNER ?= tt
+BENCH ?= channel
+
+.PHONY: all channel rtl bench tables sizing unit signoff pending test clean
+
+all: channel
+
+channel: rtl
+	signoff sim $(CONFIG) channel --corner $(CORNER)
+
+bench: rtl
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+rtl: build/rtl/cal_ctrl.vvp
+
+build/rtl/cal_ctrl.vvp: rtl/cal_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+tables:
+	$(PYTHON) model/gmid_table.py
+
+sizing:
+	$(PYTHON) model/input_sizing.py
+
+unit: rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: unit signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,163 @@
+"""ENC at 2 pF, a .noise estimate at the code that the channel's own calibration finds.
+
+The channel deck runs first, calibration and test pulses included, and its figures are checked
+as the channel bench checks them. The front end is then held at the calibrated code; .noise
+gives the output noise at sh_out, integrated over frequency for each device, and a 1 fC step
+through the same test capacitor gives the charge gain. The ENC of a device group is its
+integrated output noise over the peak output of one electron.
+"""
+
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import channel_measure
+import harness
+import loopgain
+from measure import MeasureError, pulse, read_wrdata
+
+ELECTRON = 1.602176634e-19
+TEST_STEP = 10e-3
+TEST_CAPACITANCE = 100e-15
+STEP_TIME = 200e-9
+NOISE_SWEEP = "dec 30 1e3 5e9"
+
+# device groups, by the instance path under the front end
+GROUPS = [
+    ("input", r"^xpre\.xmin$"),
+    ("folding", r"^xpre\.xmfold$"),
+    ("feedback", r"^xpre\.(xmf|xmr|xmz\d+|xsin|xsr|xsz\d+|xmifb|xmfi|xmbfi|xrfilt|xmfr|xmbfr)\b"),
+    ("shaper", r"^xsh\."),
+]
+
+
+def calibrate(env, folder):
+    with open(os.path.join(harness.ROOT, "bench", "channel.spice")) as handle:
+        deck = handle.read().splitlines()
+    body = [line for line in deck[1:]
+            if not line.lower().startswith(".include spice/") and line.lower() != ".end"]
+    path = harness.write_deck(folder, "channel", "channel calibration for the enc bench",
+                              harness.includes(env) + [harness.controller(folder)] + body)
+    loopgain.run_ngspice(path, folder)
+    time, vectors = read_wrdata(os.path.join(folder, "channel.dat"), channel_measure.VECTORS)
+    return channel_measure.measure(time, vectors)
+
+
+def noise_deck(env, folder, code):
+    detector = [
+        "Cdet in 0 1.9p",
+        f"Vtest test_source 0 pwl(0 0 {STEP_TIME:g} 0 {STEP_TIME + 1e-9:g} {-TEST_STEP:g}) ac 1",
+        "Rtest test_source test 50",
+        f"Ctest test in {TEST_CAPACITANCE:g}",
+    ]
+    control = [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        *harness.OPERATING_POINT,
+        f"noise v(sh_out) vtest {NOISE_SWEEP} 1",
+        "setplot noise2",
+        "print all > noise_totals.txt",
+        "tran 0.1n 600n",
+        "wrdata step.dat v(sh_out)",
+        ".endc",
+    ]
+    body = harness.includes(env) + harness.static_front(code, detector) + control
+    return harness.write_deck(folder, "noise", "channel noise at the calibrated code", body)
+
+
+def read_totals(path):
+    """Integrated output noise of every device, in V rms, from ngspice's noise2 print."""
+    totals = {}
+    pattern = re.compile(r"^onoise_total(?:_(\S+?))?\s*=\s*(\S+)\s*$")
+    try:
+        with open(path) as handle:
+            for line in handle:
+                match = pattern.match(line.strip())
+                if match:
+                    name, value = match.groups()
+                    totals[name or ""] = float(value)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if "" not in totals or len(totals) < 2:
+        raise MeasureError(f"{path}: no total or no device terms")
+    return totals
+
+
+def device_terms(totals):
+    """The per-device entries of the totals, without the generators listed under each device."""
+    names = set(totals) - {""}
+    devices = {}
+    for name in names:
+        cuts = [index for index, letter in enumerate(name) if letter == "_"]
+        if not any(name[:index] in names for index in cuts):
+            devices[name] = totals[name]
+    return devices
+
+
+def device_path(name):
+    """Instance path of a noise term under the front end, or None for a bench element."""
+    parts = name.lower().split(".")
+    if "xfront" not in parts:
+        return None
+    below = parts[parts.index("xfront") + 1:]
+    return ".".join(part for part in below if part.startswith("x"))
+
+
+def group_terms(totals):
+    """Quadrature sums of the device terms by group; devices outside the front end are 'bench'."""
+    squares = {name: 0.0 for name, _ in GROUPS}
+    squares.update(other=0.0, bench=0.0)
+    for name, value in device_terms(totals).items():
+        path = device_path(name)
+        if path is None:
+            squares["bench"] += value ** 2
+            continue
+        group = next((group for group, expression in GROUPS if re.search(expression, path)), "other")
+        squares[group] += value ** 2
+    return {name: math.sqrt(value) for name, value in squares.items()}
+
+
+def enc_figures(totals, volts_per_coulomb):
+    terms = group_terms(totals)
+    total = math.sqrt(sum(value ** 2 for name, value in terms.items() if name != "bench"))
+    if terms["bench"] > 0.05 * total:
+        raise MeasureError("bench elements add more than 5 % of the output noise")
+    device_sum = math.sqrt(sum(value ** 2 for value in terms.values()))
+    if not 0.95 < device_sum / totals[""] < 1.05:
+        raise MeasureError(f"device terms add up to {device_sum / totals[''] :.3f} of the total")
+    per_electron = volts_per_coulomb * ELECTRON
+    figures = {"enc_e": total / per_electron}
+    for name in [group for group, _ in GROUPS] + ["other"]:
+        figures[f"enc_{name}_e"] = terms[name] / per_electron
+    return figures
+
+
+def main():
+    try:
+        env = harness.environment()
+        folder = env["SIGNOFF_DIR"]
+        calibrated = calibrate(env, folder)
+        code = int(calibrated["cal_code"])
+        loopgain.run_ngspice(noise_deck(env, folder, code), folder)
+        harness.check_operating_point(folder)
+        totals = read_totals(os.path.join(folder, "noise_totals.txt"))
+        time, vectors = read_wrdata(os.path.join(folder, "step.dat"), ["v(sh_out)"])
+        _, height, _ = pulse(time, vectors["v(sh_out)"], STEP_TIME, STEP_TIME + 300e-9, 100e-9)
+        if height <= 0:
+            raise MeasureError("the 1 fC step gives no positive pulse")
+        figures = enc_figures(totals, height / (TEST_STEP * TEST_CAPACITANCE))
+    except MeasureError as error:
+        return harness.fail(error)
+    figures["cal_code"] = code
+    harness.report(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,105 @@
+"""Decks for the command benches, around the analog front end with static controls."""
+
+import os
+import sys
+
+from measure import MeasureError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError(f"environment lacks {' '.join(missing)}")
+    values = {name: os.environ[name] for name in names}
+    values["SIGNOFF_VDD"] = float(values["SIGNOFF_VDD"])
+    return values
+
+
+def includes(env, netlist_path=None):
+    return [
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {netlist_path or env['SIGNOFF_NETLIST']}",
+        f".include {os.path.join(env['PDK_ROOT'], STANDARD_CELLS)}",
+        f".include {os.path.join(ROOT, 'spice', 'channel.spice')}",
+    ]
+
+
+def controller(folder):
+    """Include line for a copy of the controller wrapper with the project root filled in.
+
+    signoff fills in $ROOT only in the files of its own decks, and a command bench writes its own.
+    """
+    with open(os.path.join(ROOT, "spice", "cal_ctrl.spice")) as handle:
+        text = handle.read().replace("$ROOT", ROOT)
+    path = os.path.join(folder, "cal_ctrl.spice")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return f".include {path}"
+
+
+def static_front(code, detector, inject=0, compare_reset=1):
+    """The front end at a fixed code, with its controls held through kit buffers.
+
+    detector is a list of lines that load the input net in.
+    """
+    if not 0 <= code <= 31:
+        raise MeasureError(f"code {code} is out of range")
+    lines = ["Vdd vdd 0 {vdd}", "Vcal vcal_source 0 1.0", "Rcal vcal_source vcal 100"]
+    controls = {f"code{bit}": (code >> bit) & 1 for bit in range(5)}
+    controls.update({"inj": inject, "cmp_rst": compare_reset, "cmp_clk": 0})
+    for name, level in controls.items():
+        lines.append(f"V{name} {name}_level 0 {{{level}*vdd}}")
+        lines.append(f"xbuffer_{name} {name}_level {name} vdd 0 sg13g2_buf_1")
+    lines.extend(detector)
+    lines.append("xfront in out sh_out vcal code4 code3 code2 code1 code0 inj cmp_rst cmp_clk cmp "
+                 "vdd 0 channel_front")
+    return lines
+
+
+OPERATING_POINT = ["print v(xfront.vref) v(xfront.vcm) v(out) > operating_point.txt"]
+
+
+def check_operating_point(folder):
+    """Refuse an operating point that is not the working state of the front end.
+
+    ngspice falls back to a transient operating point when its DC iterations fail, and a
+    self-biased reference can then rest in its zero-current state.
+    """
+    values = {}
+    try:
+        with open(os.path.join(folder, "operating_point.txt")) as handle:
+            for line in handle:
+                words = line.split("=")
+                if len(words) == 2:
+                    values[words[0].strip()] = float(words[1])
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read the operating point: {error}") from error
+    try:
+        vref, vcm, out = values["v(xfront.vref)"], values["v(xfront.vcm)"], values["v(out)"]
+    except KeyError as error:
+        raise MeasureError(f"operating point lacks {error}") from error
+    if not (0.45 < vref < 0.75 and 0.3 < vcm < 0.5 and abs(out - vref) < 0.1):
+        raise MeasureError(f"operating point is not the working state: vref {vref:.3f} V, "
+                           f"vcm {vcm:.3f} V, out {out:.3f} V")
+    return values
+
+
+def write_deck(folder, name, title, body):
+    path = os.path.join(folder, f"{name}.spice")
+    with open(path, "w") as handle:
+        handle.write(title + "\n" + "\n".join(body) + "\n.end\n")
+    return path
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def fail(error):
+    print(f"{os.path.basename(sys.argv[0])}: {error}", file=sys.stderr)
+    return 1

@@ -1,0 +1,168 @@
+`timescale 1ns/1ps
+
+module tb_cal_ctrl;
+
+  localparam real PERIOD = 100.0;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b0;
+  logic       cmp;
+  logic [4:0] code;
+  logic       inj, cmp_rst, cmp_clk, done, fail;
+
+  cal_ctrl dut (.*);
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  // comparator model
+  // model 0: threshold, 1: stuck high, 2: stuck low, 3: threshold but the sixth decision fails
+  int   model = 0;
+  int   threshold = 16;
+  int   decisions = 0;
+  logic decision = 1'b0;
+
+  always @(posedge cmp_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      decisions = 0;
+    end else begin
+      decisions = decisions + 1;
+      case (model)
+        1: decision = 1'b1;
+        2: decision = 1'b0;
+        3: decision = (decisions == 6) ? 1'b1 : (code < threshold);
+        default: decision = (code < threshold);
+      endcase
+    end
+  end
+
+  // the comparator answers a few ns after its clock
+  assign #3 cmp = decision;
+
+  int failures = 0;
+  int levels[] = '{2, 4, 5, 8, 11, 16, 17, 21, 27, 30, 31};
+
+  task automatic check(input bit ok, input string what);
+    if (!ok) begin
+      failures++;
+      $display("FAIL at %0t ns: %s", $time, what);
+    end
+  endtask
+
+  // protocol monitor
+  int   edges = 0;
+  int   inj_edge = -1;
+  int   code_edge = 0;
+  int   rst_low_edge = -100;
+  real  rst_fall_time = 0.0;
+  logic monitor = 1'b0;
+
+  always @(negedge rst_n) edges = 0;
+
+  always @(posedge clk) begin
+    if (rst_n) edges++;
+  end
+
+  always @(code) code_edge = edges;
+
+  always @(negedge cmp_rst) begin
+    if (monitor) begin
+      rst_fall_time = $realtime;
+      check(clk == 1'b0, "cmp_rst released on a rising edge");
+    end
+  end
+
+  always @(posedge inj) begin
+    if (monitor) begin
+      inj_edge = edges;
+      check(cmp_rst == 1'b0, "inj rose with cmp_rst high");
+      check($realtime - rst_fall_time > 0.45 * PERIOD && $realtime - rst_fall_time < 0.55 * PERIOD,
+            $sformatf("cmp_rst released %0.1f ns before inj", $realtime - rst_fall_time));
+      check(edges >= 8 && (edges - 8) % 9 == 0, $sformatf("inj on edge %0d", edges));
+      check(edges - code_edge >= 5, $sformatf("trial code held %0d cycles before inj", edges - code_edge));
+      check(!done, "inj after done");
+    end
+  end
+
+  always @(posedge cmp_clk) begin
+    if (monitor) begin
+      check(edges == inj_edge + 1, "cmp_clk not one cycle after inj");
+      check(inj && !cmp_rst, "cmp_clk without inj or with cmp_rst high");
+    end
+  end
+
+  always @(negedge inj) begin
+    if (monitor) check(code == 5'd31 || done, "inj fell without full-scale code");
+  end
+
+  // no unknown output once reset has been applied
+  logic checked_known = 1'b0;
+
+  // icarus gets $isunknown wrong on a concatenation, so the reduction is used
+  always @(clk or rst_n) begin
+    #1;
+    if (checked_known && (^{code, inj, cmp_rst, cmp_clk, done, fail}) === 1'bx)
+      check(1'b0, $sformatf("unknown output code %b inj %b cmp_rst %b cmp_clk %b done %b fail %b", code, inj, cmp_rst, cmp_clk, done, fail));
+  end
+
+  task automatic reset_pulse;
+    rst_n = 1'b0;
+    #(PERIOD * 2.3);
+    checked_known = 1'b1;
+    check(code == 5'd31 && !inj && cmp_rst && !cmp_clk && !done && !fail, "outputs in reset");
+    @(negedge clk);
+    #(PERIOD * 0.3);
+    rst_n = 1'b1;
+  endtask
+
+  // run one calibration and judge result, fail flag and timing
+  task automatic calibrate(input int kind, input int level, input logic [4:0] want_code,
+                           input logic want_fail, input string name);
+    model = kind;
+    threshold = level;
+    reset_pulse();
+    monitor = 1'b1;
+    wait (edges == 56);
+    #1;
+    check(!done, {name, ": done before cycle 57"});
+    wait (edges == 57);
+    #1;
+    check(done, {name, ": done not at cycle 57"});
+    check(code == want_code, $sformatf("%s: code %0d, expected %0d", name, code, want_code));
+    check(fail == want_fail, $sformatf("%s: fail %b, expected %b", name, fail, want_fail));
+    check(decisions == 6, $sformatf("%s: %0d decisions, expected 6", name, decisions));
+    repeat (10) begin
+      @(negedge clk);
+      check(done && code == want_code && fail == want_fail && !inj && cmp_rst && !cmp_clk,
+            {name, ": outputs moved after done"});
+    end
+    monitor = 1'b0;
+  endtask
+
+  initial begin
+    // threshold sweep
+    foreach (levels[i])
+      calibrate(0, levels[i], levels[i], 1'b0, $sformatf("threshold %0d", levels[i]));
+
+    // saturation and missing pulses
+    calibrate(1, 0, 5'd31, 1'b1, "cmp stuck high");
+    calibrate(0, 40, 5'd31, 1'b1, "threshold above full scale");
+    calibrate(2, 0, 5'd1, 1'b1, "cmp stuck low");
+    calibrate(0, 1, 5'd1, 1'b1, "threshold 1");
+    calibrate(3, 12, 5'd12, 1'b1, "confirming trial fails");
+
+    // reset in mid-search
+    model = 0;
+    threshold = 9;
+    reset_pulse();
+    wait (edges == 25);
+    #(PERIOD * 0.6);
+    rst_n = 1'b0;
+    #2;
+    check(code == 5'd31 && !inj && cmp_rst && !cmp_clk && !done && !fail, "asynchronous reset");
+    calibrate(0, 22, 5'd22, 1'b0, "restart after reset in mid-search");
+
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

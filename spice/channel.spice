@@ -1,0 +1,23 @@
+* readout channel: the five analog blocks, and the channel with its calibration controller
+
+.subckt channel_front in out sh_out vcal code4 code3 code2 code1 code0 inj cmp_rst cmp_clk cmp vdd vss
+xbias code4 code3 code2 code1 code0 ipre ish ifb vref vcm vth vdd vss bias
+xpre in out pz ipre ifb vref vdd vss preamp
+xsh pz sh_out ish vcm vdd vss shaper
+xinj inj vcal in vdd vss inject
+xcmp out vth vcm cmp_rst cmp_clk cmp vdd vss comparator
+
+* routing between blocks
+xwout out vss cparasitic c=30f
+xwpz pz vss cparasitic c=20f
+xwifb ifb vss cparasitic c=15f
+xwvref vref vss cparasitic c=15f
+xwvcm vcm vss cparasitic c=20f
+xwvth vth vss cparasitic c=10f
+xwsh sh_out vss cparasitic c=20f
+.ends channel_front
+
+.subckt channel in sh_out clk rst_n vcal done fail code4 code3 code2 code1 code0 vdd vss
+xfront in out sh_out vcal code4 code3 code2 code1 code0 inj cmp_rst cmp_clk cmp vdd vss channel_front
+xctrl clk rst_n cmp code4 code3 code2 code1 code0 inj cmp_rst cmp_clk done fail vdd vss cal_ctrl
+.ends channel

@@ -1,0 +1,49 @@
+* cr-rc2 shaper
+
+.subckt shaper_ota inp inn out pbias vdd vss wpair=72u npair=8 lpair=0.5u wload=3u lload=1u ntail=7
+* pmos pair in moderate inversion, gm/id about 18
+xtail tail pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m={ntail}
+xinp mir inp tail vdd sg13_lv_pmos w={wpair} l={lpair} ng={npair}
+xinn out inn tail vdd sg13_lv_pmos w={wpair} l={lpair} ng={npair}
+
+* nmos mirror
+xdiode mir mir vss vss sg13_lv_nmos w={wload} l={lload} ng=1
+xsink out mir vss vss sg13_lv_nmos w={wload} l={lload} ng=1
+.ends shaper_ota
+
+.subckt shaper in out ibias vcm vdd vss
+
+* bias, 10 ua units
+xbiasdiode ibias ibias vss vss sg13_lv_nmos w=2u l=1u ng=1
+xbiasmirror pbias ibias vss vss sg13_lv_nmos w=2u l=1u ng=1
+xpdiode pbias pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+
+* charge integrator
+* the leak is slow (r1 c1 about 200 ns) so that r1 adds little parallel noise, and the
+* differentiator below cancels its pole. c1 230 ff puts 10 fc at about 0.22 v below vcm.
+xlead1 in sum1 vss rppd w=4u l=0.5u b=0
+xamp1 vcm sum1 out1 pbias vdd vss shaper_ota wpair=80u npair=8 lpair=0.4u wload=15u lload=1u ntail=14
+xr1 out1 in vss rppd w=0.5u l=853u b=0
+xc1 out1 in cap_cmim w=12.4u l=12.4u
+xwire1 out1 vss cparasitic c=20f
+
+* follower, keeps the differentiator off out1
+xamp2 out1 sum2 out2 pbias vdd vss shaper_ota wpair=30u npair=4 lpair=0.5u wload=8u lload=1u ntail=5
+xfb2 out2 sum2 vss rppd w=0.5u l=5u b=0
+
+* differentiator with pole-zero cancellation and two poles
+* gain c3/c4 = 4 at the output of a noiseless capacitive divider ahead of r4 and amp3.
+* rpz c3 is trimmed 30 % above r1 c1 for the finite gain of amp1 (return within 0.3 %).
+xr2 out2 p2 vss rppd w=1u l=22u b=0
+xc3 p2 sum3 cap_cmim w=31.6u l=31.6u
+xrpz p2 sum3 vss rppd w=0.5u l=172u b=0
+xr4 sum3 o3 vss rppd w=0.5u l=45u b=0
+xc4 sum3 o3 cap_cmim w=15.8u l=15.8u
+xamp3 vcm sum3 o3 pbias vdd vss shaper_ota wpair=60u npair=6 lpair=0.5u wload=2u lload=2u ntail=7
+
+* output pole
+* about 2.5 ns, band-limits the wideband noise of amp3 with 2 pf of kt/c
+xr6 o3 out vss rppd w=1u l=4.6u b=0
+xc6 out vss cap_cmim w=36.5u l=36.5u
+xwire3 out vss cparasitic c=30f
+.ends shaper
