@@ -72,32 +72,53 @@ def noise_deck(env, folder, code):
 
 
 def read_totals(path):
-    """Integrated output noise of every device, in V rms, from ngspice's noise2 print."""
-    totals = {}
-    pattern = re.compile(r"^onoise_total(?:_(\S+?))?\s*=\s*(\S+)\s*$")
+    """Integrated output noise in V rms: the total, and (name, value) for every entry under it.
+
+    ngspice prints each generator under its device as well as the device itself; names may hold
+    spaces, and a name may come twice.
+    """
+    total = None
+    terms = []
+    pattern = re.compile(r"^onoise_total(?:_(.+?))?\s*=\s*(\S+)$")
     try:
         with open(path) as handle:
             for line in handle:
-                match = pattern.match(line.strip())
-                if match:
-                    name, value = match.groups()
-                    totals[name or ""] = float(value)
+                line = line.strip()
+                if not line.startswith("onoise_total"):
+                    continue
+                match = pattern.match(line)
+                if not match:
+                    raise MeasureError(f"{path}: cannot read '{line}'")
+                name, value = match.group(1), float(match.group(2))
+                if name is None:
+                    total = value
+                else:
+                    terms.append((name, value))
     except (OSError, ValueError) as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
-    if "" not in totals or len(totals) < 2:
+    if total is None or not terms:
         raise MeasureError(f"{path}: no total or no device terms")
-    return totals
+    return total, terms
 
 
-def device_terms(totals):
-    """The per-device entries of the totals, without the generators listed under each device."""
-    names = set(totals) - {""}
-    devices = {}
-    for name in names:
-        cuts = [index for index, letter in enumerate(name) if letter == "_"]
-        if not any(name[:index] in names for index in cuts):
-            devices[name] = totals[name]
-    return devices
+def generators(terms):
+    """Squared output noise of each device, summed over its own generators.
+
+    The entry that ngspice prints for a whole device is not used: for the kit's OSDI resistor it
+    is several times the sum of its generators, while the overall total agrees with that sum.
+    """
+    names = {name for name, _ in terms}
+    squares = {}
+    for name, value in terms:
+        if any(other.startswith(name + "_") for other in names):
+            continue
+        device = name
+        for index in range(len(name) - 1, 0, -1):
+            if name[index] == "_" and name[:index] in names:
+                device = name[:index]
+                break
+        squares[device] = squares.get(device, 0.0) + value ** 2
+    return squares
 
 
 def device_path(name):
@@ -109,32 +130,33 @@ def device_path(name):
     return ".".join(part for part in below if part.startswith("x"))
 
 
-def group_terms(totals):
-    """Quadrature sums of the device terms by group; devices outside the front end are 'bench'."""
+def group_terms(terms):
+    """Quadrature sums of the device noise by group; devices outside the front end are 'bench'."""
     squares = {name: 0.0 for name, _ in GROUPS}
     squares.update(other=0.0, bench=0.0)
-    for name, value in device_terms(totals).items():
-        path = device_path(name)
+    for device, square in generators(terms).items():
+        path = device_path(device)
         if path is None:
-            squares["bench"] += value ** 2
-            continue
-        group = next((group for group, expression in GROUPS if re.search(expression, path)), "other")
-        squares[group] += value ** 2
+            group = "bench"
+        else:
+            group = next((group for group, expression in GROUPS if re.search(expression, path)), "other")
+        squares[group] += square
     return {name: math.sqrt(value) for name, value in squares.items()}
 
 
-def enc_figures(totals, volts_per_coulomb):
-    terms = group_terms(totals)
-    total = math.sqrt(sum(value ** 2 for name, value in terms.items() if name != "bench"))
-    if terms["bench"] > 0.05 * total:
+def enc_figures(total, terms, volts_per_coulomb):
+    """ENC of the front end and of each device group, in electrons."""
+    groups = group_terms(terms)
+    summed = math.sqrt(sum(value ** 2 for value in groups.values()))
+    if not 0.95 < summed / total < 1.05:
+        raise MeasureError(f"the generators add up to {summed / total:.3f} of the total")
+    if groups["bench"] > 0.05 * total:
         raise MeasureError("bench elements add more than 5 % of the output noise")
-    device_sum = math.sqrt(sum(value ** 2 for value in terms.values()))
-    if not 0.95 < device_sum / totals[""] < 1.05:
-        raise MeasureError(f"device terms add up to {device_sum / totals[''] :.3f} of the total")
     per_electron = volts_per_coulomb * ELECTRON
-    figures = {"enc_e": total / per_electron}
+    front = math.sqrt(total ** 2 - groups["bench"] ** 2)
+    figures = {"enc_e": front / per_electron}
     for name in [group for group, _ in GROUPS] + ["other"]:
-        figures[f"enc_{name}_e"] = terms[name] / per_electron
+        figures[f"enc_{name}_e"] = groups[name] / per_electron
     return figures
 
 
@@ -146,12 +168,12 @@ def main():
         code = int(calibrated["cal_code"])
         loopgain.run_ngspice(noise_deck(env, folder, code), folder)
         harness.check_operating_point(folder)
-        totals = read_totals(os.path.join(folder, "noise_totals.txt"))
+        total, terms = read_totals(os.path.join(folder, "noise_totals.txt"))
         time, vectors = read_wrdata(os.path.join(folder, "step.dat"), ["v(sh_out)"])
         _, height, _ = pulse(time, vectors["v(sh_out)"], STEP_TIME, STEP_TIME + 300e-9, 100e-9)
         if height <= 0:
             raise MeasureError("the 1 fC step gives no positive pulse")
-        figures = enc_figures(totals, height / (TEST_STEP * TEST_CAPACITANCE))
+        figures = enc_figures(total, terms, height / (TEST_STEP * TEST_CAPACITANCE))
     except MeasureError as error:
         return harness.fail(error)
     figures["cal_code"] = code

@@ -15,7 +15,6 @@ module cal_ctrl (
   localparam logic [4:0] FULL_SCALE = 5'd31;
   localparam logic [2:0] CONFIRM = 3'd5;
 
-  logic [1:0] lead;
   logic       active;
   logic [3:0] phase;
   logic [2:0] trial;
@@ -29,7 +28,6 @@ module cal_ctrl (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      lead           <= 2'd0;
       active         <= 1'b0;
       phase          <= 4'd0;
       trial          <= 3'd0;
@@ -42,17 +40,14 @@ module cal_ctrl (
       done           <= 1'b0;
       fail           <= 1'b0;
     end else if (!active && !done) begin
-      // lead-in, first trial starts on the third edge
-      lead <= lead + 2'd1;
-      if (lead == 2'd2) begin
-        active     <= 1'b1;
-        phase      <= 4'd0;
-        trial      <= 3'd0;
-        trial_code <= 5'b10000;
-        code       <= 5'b10000;
-      end
+      // first trial starts on the first edge
+      active     <= 1'b1;
+      phase      <= 4'd0;
+      trial      <= 3'd0;
+      trial_code <= 5'b10000;
+      code       <= 5'b10000;
     end else if (active) begin
-      phase <= (phase == 4'd8) ? 4'd0 : phase + 4'd1;
+      phase <= (phase == 4'd9) ? 4'd0 : phase + 4'd1;
 
       case (phase)
         4'd4: inj <= 1'b1;
@@ -69,7 +64,8 @@ module cal_ctrl (
             sar <= trial_code;
         end
 
-        4'd8: begin
+        // three cycles of full scale bring the output back from the opposite charge
+        4'd9: begin
           if (trial == CONFIRM) begin
             active <= 1'b0;
             done   <= 1'b1;

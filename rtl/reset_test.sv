@@ -36,7 +36,6 @@ module reset_test;
 
   // put every register back to unknown
   task automatic scramble;
-    dut.lead = 'x;
     dut.active = 'x;
     dut.phase = 'x;
     dut.trial = 'x;

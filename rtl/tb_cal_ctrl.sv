@@ -77,7 +77,7 @@ module tb_cal_ctrl;
       check(cmp_rst == 1'b0, "inj rose with cmp_rst high");
       check($realtime - rst_fall_time > 0.45 * PERIOD && $realtime - rst_fall_time < 0.55 * PERIOD,
             $sformatf("cmp_rst released %0.1f ns before inj", $realtime - rst_fall_time));
-      check(edges >= 8 && (edges - 8) % 9 == 0, $sformatf("inj on edge %0d", edges));
+      check(edges >= 6 && (edges - 6) % 10 == 0, $sformatf("inj on edge %0d", edges));
       check(edges - code_edge >= 5, $sformatf("trial code held %0d cycles before inj", edges - code_edge));
       check(!done, "inj after done");
     end
@@ -121,12 +121,12 @@ module tb_cal_ctrl;
     threshold = level;
     reset_pulse();
     monitor = 1'b1;
-    wait (edges == 56);
+    wait (edges == 60);
     #1;
-    check(!done, {name, ": done before cycle 57"});
-    wait (edges == 57);
+    check(!done, {name, ": done before cycle 61"});
+    wait (edges == 61);
     #1;
-    check(done, {name, ": done not at cycle 57"});
+    check(done, {name, ": done not at cycle 61"});
     check(code == want_code, $sformatf("%s: code %0d, expected %0d", name, code, want_code));
     check(fail == want_fail, $sformatf("%s: fail %b, expected %b", name, fail, want_fail));
     check(decisions == 6, $sformatf("%s: %0d decisions, expected 6", name, decisions));

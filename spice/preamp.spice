@@ -29,10 +29,12 @@ xrsink ibias sinkgate vss rppd w=0.5u l=400u
 xcsink sinkgate vss cap_cmim w=40u l=40u
 
 * cascode gate filters; the input cascode gate reaches in through cgd of the input device
+* the pmos cascode gate gets 2.4 pf because cgd of xmpc couples out onto it, and with 0.6 pf the
+* cascode lost a third of its output resistance at a few mhz (charge collection fell by 2 %)
 xrbc vbc vbcfilt vss rppd w=0.5u l=200u
 xcbc vbcfilt vss cap_cmim w=30u l=30u
 xrbpc vbpc vbpcfilt vss rppd w=0.5u l=200u
-xcbpc vdd vbpcfilt cap_cmim w=20u l=20u
+xcbpc vdd vbpcfilt cap_cmim w=40u l=40u
 xrbnc vbnc vbncfilt vss rppd w=0.5u l=200u
 xcbnc vbncfilt vss cap_cmim w=20u l=20u
 
@@ -42,25 +44,34 @@ xmnc out vbncfilt nsink vss sg13_lv_nmos w=20u l=0.3u ng=4
 xmsink nsink sinkgate vss vss sg13_lv_nmos w=20u l=1u ng=4 m=12
 
 * feedback capacitor and transistor
+* mf, mr and the mz copies: w/l 4 keeps mf in weak inversion (ic about 0.5 at 100 na), so a large
+* step decays quickly; 16 um2 gives a 3 sigma mz/mf error of about 5 %. their gates and wells
+* couple the gate line to out, so the area is kept small
 xcf out in cap_cmim w=9.95u l=9.95u
-xmf in gate out out sg13_lv_pmos w=2u l=4u
+xmf in gate out out sg13_lv_pmos w=8u l=2u
 
-* replica on vref; a follower closes the diode loop so that the mr drain keeps headroom for its
-* sink and the gate line of mf and the mz copies sees a low impedance at the lowest code
-xmr rdrain gate vref vref sg13_lv_pmos w=2u l=4u
-xmfr vdd rdrain gate vss sg13_lv_nmos w=20u l=0.5u
+* replica on vref
+* the diode loop closes through a pmos and an nmos follower whose gate-source drops nearly cancel,
+* so mr stays saturated and the baseline stays on vref at every code. the nmos follower runs at
+* 10 ua, because it must hold the gate line against the step that out couples onto it
+xmr rdrain gate vref vref sg13_lv_pmos w=8u l=2u
+xmsr shift rdrain vss shift sg13_lv_pmos w=20u l=0.5u
+xmbsr shift bpfilt vdd vdd sg13_lv_pmos w=0.75u l=1u
+xmfr vdd shift gate vss sg13_lv_nmos w=6u l=0.5u
 xmbfr gate ibias vss vss sg13_lv_nmos w=20u l=1u
+
+* dominant pole of the replica loop, sized for the highest code
 xcr rdrain vss cap_cmim w=3u l=3u
 
 * pole-zero copies
-xmz1 pz gate out out sg13_lv_pmos w=2u l=4u
-xmz2 pz gate out out sg13_lv_pmos w=2u l=4u
-xmz3 pz gate out out sg13_lv_pmos w=2u l=4u
-xmz4 pz gate out out sg13_lv_pmos w=2u l=4u
-xmz5 pz gate out out sg13_lv_pmos w=2u l=4u
-xmz6 pz gate out out sg13_lv_pmos w=2u l=4u
-xmz7 pz gate out out sg13_lv_pmos w=2u l=4u
-xmz8 pz gate out out sg13_lv_pmos w=2u l=4u
+xmz1 pz gate out out sg13_lv_pmos w=8u l=2u
+xmz2 pz gate out out sg13_lv_pmos w=8u l=2u
+xmz3 pz gate out out sg13_lv_pmos w=8u l=2u
+xmz4 pz gate out out sg13_lv_pmos w=8u l=2u
+xmz5 pz gate out out sg13_lv_pmos w=8u l=2u
+xmz6 pz gate out out sg13_lv_pmos w=8u l=2u
+xmz7 pz gate out out sg13_lv_pmos w=8u l=2u
+xmz8 pz gate out out sg13_lv_pmos w=8u l=2u
 xcz1 out pz cap_cmim w=9.95u l=9.95u
 xcz2 out pz cap_cmim w=9.95u l=9.95u
 xcz3 out pz cap_cmim w=9.95u l=9.95u

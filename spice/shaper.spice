@@ -34,10 +34,10 @@ xfb2 out2 sum2 vss rppd w=0.5u l=5u b=0
 * differentiator with pole-zero cancellation and two poles
 * gain c3/c4 = 4 at the output of a noiseless capacitive divider ahead of r4 and amp3.
 * rpz c3 is trimmed 30 % above r1 c1 for the finite gain of amp1 (return within 0.3 %).
-xr2 out2 p2 vss rppd w=1u l=22u b=0
+xr2 out2 p2 vss rppd w=1u l=16.5u b=0
 xc3 p2 sum3 cap_cmim w=31.6u l=31.6u
 xrpz p2 sum3 vss rppd w=0.5u l=172u b=0
-xr4 sum3 o3 vss rppd w=0.5u l=45u b=0
+xr4 sum3 o3 vss rppd w=0.5u l=34u b=0
 xc4 sum3 o3 cap_cmim w=15.8u l=15.8u
 xamp3 vcm sum3 o3 pbias vdd vss shaper_ota wpair=60u npair=6 lpair=0.5u wload=2u lload=2u ntail=7
 

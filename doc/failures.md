@@ -1,0 +1,83 @@
+# Design failures
+
+Each entry gives the symptom, its cause and the fix. Figures are from the schematic at the
+typical corner unless a corner is named.
+
+## Preamplifier
+
+**ENC of 907 e- on the first noise run.** The gates of the 44x folding mirror and the 12x sink
+mirror carried the noise of their bias lines multiplied by the mirror ratio, and the input cascode
+gate reached the input through the input device's Cgd. Each bias line was shorted in turn in a
+scratch copy to find them. Fix: rppd and cap_cmim gate filters on both mirrors and on the three
+cascode gates, which brought the estimate to about 263 e-.
+
+**No headroom for the replica sink.** A plainly diode-connected Mr puts its drain, the gate line of
+Mf and the Mz copies, at vref - Vsg, about 0.14 V, too low for a strong-inversion sink, and a diode
+on that gate line settles in microseconds at 6 nA. Fix: Mr is closed as a diode through an NMOS
+follower, and the If diode gets the same follower.
+
+**Miller gain on the input Cgd.** The fold node sits at 1/gm of the 120 uA cascode, so the input
+device's 200 fF Cgd saw a gain of about 8. Fix: an NMOS cascode on the input device.
+
+**Calibration saturated at code 31.** With Mf, Mr and Mz at 0.5/8 um (inversion coefficient 2 to
+5, gm/ID about 13) a 20 fC step had fallen only from 91 mV to 36 mV 100 ns after the charge at
+code 16, so every trial failed. The decay that the search times is only fast enough near weak
+inversion. Fix: the feedback devices were widened to 4/8 um, which also lowers their mismatch.
+
+## Shaper
+
+**Peaking 29.3 ns at tt and 33 ns at slow in the first cut.** The first stage sees 1.3 pF at its
+virtual ground, so its feedback factor is about 0.15 and its crossover 43 to 50 MHz, which adds
+about 8 ns of delay that the RC does not set. Fix: shorter time constants and more current in the
+first amplifier.
+
+**Shaper noise 343 e- against a 60 e- budget.** The later stages worked on a signal of only a few
+uV per electron with small capacitors (kT/C) and wideband, DC-coupled amplifiers. Fix: the first
+stage became an almost pure charge integrator (about 200 ns), followed by a follower and a
+capacitive differentiator whose gain comes from a capacitor ratio, with the pole-zero cancellation
+of the slow integrator pole in that stage and an output pole. The estimate is now 88 e- at tt and
+102 e- at fast.
+
+**Return of 0.8 to 3 % in the first pole-zero version.** The cancelling time constant was set
+equal to the integrator's, but the finite gain of the first amplifier makes the real pole slower.
+Fix: the cancelling resistor was lengthened by about 30 %.
+
+## Bias
+
+**vref below 0.5 V.** The first replica of the input device (L = 0.5 um) gave Vgs + 0.15 V of
+0.44 V at tt, and its Vgs spread over the corners exceeds the 0.15 V window. Fix: a replica at the
+input device's length (0.13 um), whose constant-gm shift holds vref at 0.56 to 0.58 V.
+
+**vref - vcm fell to 0.094 V at slow.** vcm was made as vref minus a core current times a
+resistor, which followed the core's corner swing. Fix: vcm is a resistor divider at 0.66 of vref.
+
+**Start-up took 3.4 us at slow.** The static loads took nearly all of the vref follower's 3 uA
+tail. Fix: tails of 6 and 3 uA, and smaller output capacitors.
+
+**DAC current 56 % high.** The 3 um reference diode and the 0.3 um unit sources differ by the
+narrow-width effect. Fix: the diode is built from 100 of the same units.
+
+**settle_us printed as 0.** ngspice's `vector(a, b, c)` builds an index vector, so `vecmax` of it
+is no maximum. Fix: the deck takes the maximum with explicit comparisons.
+
+## Comparator and injection
+
+**Threshold at 7.8 mV.** The tail's rise kicks about 70 mV into both latch gates, and the input
+side, which reaches ground only through the coupling capacitor in series with the load on `in`,
+kicked about 9 mV more than the reference side. Fix: the reference side's capacitor is sized to
+that series value (300 fF). The threshold on `in` is now 18.4 mV.
+
+**Offset sigma 2.76 mV.** Larger latch pairs made it worse, because more capacitance on the
+internal nodes means less gain before the latch. Fix: the tail was cut from 8 to 2 um, giving
+2.16 mV on `in`.
+
+**Injection plate slow at vcal = 0.5 V.** A 4 um PMOS is barely on there (14.6 ns at slow). Fix:
+16 um, which settles in 4.9 ns.
+
+## Controller and testbenches
+
+**Every X check fired.** Icarus returns 1 for `$isunknown` of a concatenation. Fix: the check
+uses a reduction XOR compared with 1'bx.
+
+**Protocol check failed at code 31.** The testbench timed the hold from a code change, and there
+is none when the trial code equals the recovery code. Fix: the testbench checks edge numbers.
