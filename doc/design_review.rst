@@ -62,8 +62,11 @@ First review
      - After a full-scale hold the If mirror settles with about 80 ns at low codes; a 2-cycle wait
        leaves 30 % excess current at fast and tau_f lands 60 to 70 ns long.
      - costs margin
-     - 5 cycles at the trial code and 2 of full-scale recovery, 57 cycles in all.
-     - channel bench cal_code at fast; the run with doubled waits is pending
+     - 5 cycles at the trial code and full-scale recovery after each trial. On transistors 2
+       cycles of recovery left the slow corner's baseline 33 mV low, so the recovery is 3 cycles,
+       the lead-in 1 cycle, and done rises after 61 cycles.
+     - channel bench cal_code and cal_cycles at each corner; the run with doubled waits is
+       pending
    * - R7
      - The folding pole was said to sit 2.5 times above the crossover; with real capacitances it
        is 0.9 to 1.8 times.

@@ -81,3 +81,40 @@ uses a reduction XOR compared with 1'bx.
 
 **Protocol check failed at code 31.** The testbench timed the hold from a code change, and there
 is none when the trial code equals the recovery code. Fix: the testbench checks edge numbers.
+
+## Channel
+
+**The channel oscillated with a period of about 225 ns.** With Mf, Mr and the Mz copies at 4/8 um
+their gates and wells couple about 3 pF from out onto the gate line, held by a follower of about
+90 uS. The replica loop's second pole fell below its crossover, and a positive loop through Mf,
+the integrator and the gate line reached a gain of one at the top codes. Fix: 8/2 um devices (W/L
+4, still in weak inversion) and a 10 uA follower.
+
+**The baseline moved by 29 mV over the codes.** Mr was in triode behind a single NMOS follower,
+its drain 40 to 60 mV below vref. Fix: a PMOS follower ahead of the NMOS one, so that the two
+gate-source drops nearly cancel.
+
+**Peaking of 32.4 ns at tt in the channel.** The shaper had been tuned with an ideal charge
+source, but the real pole-zero current reaches the integrator over several ns and its virtual
+ground moves by 17 mV at 10 fC. Fix: the two shaping time constants were cut to 0.75 of their
+value, which gives 29.0 ns at tt and 25.8 ns at fast. A larger integrator capacitor was tried
+first and made it worse (36 ns), because the slow part is the delivery of the charge and not the
+amplifier's feedback factor.
+
+**Calibration fails at the slow corner.** The opposite 20 fC that the rising plate injects turns
+Mf off, so only If restores the output, and at slow the full-scale If is about 90 nA (I_lsb
+2.8 nA). After 2 cycles of recovery the output was still 33 mV low and rising about 1.3 mV per
+100 ns when the next trial sampled its baseline, so code 16 passed its first trial and failed the
+confirming one. Attempts so far: 3 cycles of full-scale recovery (the search then ends at code 16
+with fail high and tau_f 288 ns); a weak pull-up on the injection plate, so that the opposite
+charge arrives slower than If can absorb it (no change at slow, withdrawn). The row stays open.
+
+**The enc bench read nonsense on a moving operating point.** While the channel oscillated, .noise
+ran about a point that was no steady state, and the device terms added up to about 1000 times the
+total. The bench now refuses an operating point whose vref, vcm or baseline is out of place, and
+refuses terms that do not add up to the total within 5 %.
+
+**Device noise entries of the kit's OSDI resistor are wrong in ngspice.** For one rppd into 2 pF,
+.noise gives the correct total (45.3 uV, kT/C) and correct generator terms, but prints the
+resistor's own entry as 316 uV. Fix: the enc bench sums each device's generators and does not use
+the device entry.
