@@ -35,7 +35,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: unit signoff pending
+test: unit pending signoff
 
 clean:
 	rm -rf build

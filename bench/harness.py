@@ -1,6 +1,8 @@
 """Decks for the command benches, around the analog front end with static controls."""
 
 import os
+import re
+import shutil
 import sys
 
 from measure import MeasureError
@@ -29,12 +31,24 @@ def includes(env, netlist_path=None):
 
 
 def controller(folder):
-    """Include line for a copy of the controller wrapper with the project root filled in.
+    """Include line for a copy of the controller wrapper that reaches its Icarus image.
 
     signoff fills in $ROOT only in the files of its own decks, and a command bench writes its own.
+    ngspice lowercases the strings of a .model line, so the image is copied into the run folder
+    under a lowercase name and named relative to it.
     """
     with open(os.path.join(ROOT, "spice", "cal_ctrl.spice")) as handle:
-        text = handle.read().replace("$ROOT", ROOT)
+        text = handle.read()
+    images = re.findall(r"\$ROOT/(\S+?\.vvp)", text)
+    if not images:
+        raise MeasureError("the controller wrapper names no Icarus image under $ROOT")
+    for image in images:
+        source = os.path.join(ROOT, image)
+        if not os.path.isfile(source):
+            raise MeasureError(f"{source} is missing: build it with make rtl")
+        name = os.path.basename(image).lower()
+        shutil.copyfile(source, os.path.join(folder, name))
+        text = text.replace(f"$ROOT/{image}", f"./{name}")
     path = os.path.join(folder, "cal_ctrl.spice")
     with open(path, "w") as handle:
         handle.write(text)

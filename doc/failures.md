@@ -109,6 +109,17 @@ confirming one. Attempts so far: 3 cycles of full-scale recovery (the search the
 with fail high and tau_f 288 ns); a weak pull-up on the injection plate, so that the opposite
 charge arrives slower than If can absorb it (no change at slow, withdrawn). The row stays open.
 
+A look at the slow operating point shows the deeper cause. There the input sits at 0.504 V and
+vref at 0.585 V, so Mf has only about 0.08 to 0.10 V across it, at the edge of saturation in weak
+inversion at -20 C. The Mz copies, with 0.18 V across them, then carry more than N times the
+current of Mf, and the slow leak of the shaper's integrator turns the excess into a DC shift of
+its output (pz sits 14 mV off vcm). The baseline also moves with the code, by 11 mV from code 8
+to 31. vref tracks the input device's Vgs, but its IR shift falls to 0.63 of its typical value at
+slow, because a constant-gm current times the same resistor goes as 1/R. A larger shift does not
+fit either: with the folding source's 0.28 V overdrive the fold node sits near 0.78 V at 1.08 V,
+so the output cannot rise far above 0.68 V. The input stage needs a lower Vgs or less headroom in
+the folding stack before the slow corner can close.
+
 **The enc bench read nonsense on a moving operating point.** While the channel oscillated, .noise
 ran about a point that was no steady state, and the device terms added up to about 1000 times the
 total. The bench now refuses an operating point whose vref, vcm or baseline is out of place, and
