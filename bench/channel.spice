@@ -19,7 +19,7 @@ Rcal vcal_source vcal 100
 * detector, 1.9 pF, and the 0.1 pF bench capacitor of the test charge
 * the detector is outside the IP, so it is a plain capacitor
 Cdet in 0 1.9p
-Vtest test_source 0 pwl(0 0 9.4u 0 9.401u -10m 10.3u -10m 10.301u 0 11.2u 0 11.201u -100m)
+Vtest test_source 0 pwl(0 0 9.8u 0 9.801u -10m 10.7u -10m 10.701u 0 11.6u 0 11.601u -100m)
 Rtest test_source test 50
 Ctest test in 100f
 
@@ -30,7 +30,7 @@ Xch in sh_out clk rst_n vcal done fail code4 code3 code2 code1 code0 vdd 0 chann
 set wr_singlescale
 set wr_vecnames
 save v(vdd) i(vsupply) v(clk) v(rst_n) v(done) v(fail) v(code4) v(code3) v(code2) v(code1) v(code0) v(xch.out) v(sh_out) v(test_source)
-tran 0.5n 11.7u
+tran 0.5n 12.1u
 wrdata channel.dat v(vdd) i(vsupply) v(clk) v(rst_n) v(done) v(fail) v(code4) v(code3) v(code2) v(code1) v(code0) v(xch.out) v(sh_out) v(test_source)
 .endc
 .end

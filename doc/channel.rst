@@ -170,7 +170,7 @@ Benches
      - What it does
    * - channel
      - ``bench/channel.spice``: supply ramp from 0 V, reset released at 3.02 us, the calibration,
-       then -1 fC at 9.4 us, +1 fC at 10.3 us and -10 fC at 11.2 us through a 100 fF bench
+       then -1 fC at 9.8 us, +1 fC at 10.7 us and -10 fC at 11.6 us through a 100 fF bench
        capacitor beside a 1.9 pF detector. ``bench/channel_measure.py`` prints peaking_ns (charge
        to peak of sh_out, 10 fC), gain_mv_fc, return_pct (magnitude of the deviation from the
        pre-pulse baseline 300 ns after the 10 fC charge, over the magnitude of the peak),

@@ -107,7 +107,9 @@ Mf off, so only If restores the output, and at slow the full-scale If is about 9
 100 ns when the next trial sampled its baseline, so code 16 passed its first trial and failed the
 confirming one. Attempts so far: 3 cycles of full-scale recovery (the search then ends at code 16
 with fail high and tau_f 288 ns); a weak pull-up on the injection plate, so that the opposite
-charge arrives slower than If can absorb it (no change at slow, withdrawn). The row stays open.
+charge arrives slower than If can absorb it (no change at slow, withdrawn); the plate held low in
+reset and returned at reset release, so that the first trial has the same history as the others
+(no change at any corner, withdrawn, because it cost two more cycles). The row stays open.
 
 A look at the slow operating point shows the deeper cause. There the input sits at 0.504 V and
 vref at 0.585 V, so Mf has only about 0.08 to 0.10 V across it, at the edge of saturation in weak
@@ -129,3 +131,12 @@ refuses terms that do not add up to the total within 5 %.
 .noise gives the correct total (45.3 uV, kT/C) and correct generator terms, but prints the
 resistor's own entry as 316 uV. Fix: the enc bench sums each device's generators and does not use
 the device entry.
+
+**Three of ten mismatch samples at tt end with fail high.** In those samples the first trial at
+code 16 sees the output 6.6 mV above its baseline at the decision and passes, and the confirming
+trial at the same code sees 8.6 mV and fails. The comparator's threshold in the channel is 8 to
+10 mV rather than the 15 mV of the tap, and near the calibrated code the output changes by only
+about 1 mV a code, so a shift of 2 mV between trials moves the decision by two or three codes.
+The shift is not the opposite charge's history (the same history for every trial changed
+nothing); the slow settling of the If sinks at low currents after each code change is the likely
+cause. Not fixed; the mismatch row stays open.
