@@ -3,7 +3,7 @@ CONFIG := signoff/channel.toml
 CORNER ?= tt
 BENCH ?= channel
 
-.PHONY: all channel rtl bench tables sizing unit signoff pending test clean
+.PHONY: all channel rtl bench tables sizing plots unit signoff pending test clean
 
 all: channel
 
@@ -24,6 +24,10 @@ tables:
 
 sizing:
 	$(PYTHON) model/input_sizing.py
+
+# needs doc/requirements.txt and a finished signoff run
+plots:
+	$(PYTHON) doc/plots.py build/signoff/channel/spec/channel/tt/channel.dat
 
 unit: rtl
 	$(PYTHON) -m pytest -q tests

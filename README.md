@@ -41,7 +41,7 @@ the calibrated code. Rows not met at every corner, and the parts not built yet, 
 | enc | at most 500 e- | 392 e- (.noise estimate) | schematic | enc |
 | enc_stretch | at most 350 e- | 392 e- (.noise estimate, not met) | schematic | enc |
 | baseline_return | at most 1 % | 0.30 % | schematic | channel |
-| baseline_return_mismatch | at most 1 % | 7 of 10 tt samples calibrate, at most 0.37 % | schematic | channel |
+| baseline_return_mismatch | at most 1 % | 7 of 10 tt samples calibrate, at most 0.37 % (open) | schematic | channel |
 | calibration_cycles | at most 64 | 61 | schematic | channel |
 | phase_margin | at least 55 deg, 0 to 5 pF | 84.4 deg (0 pF) | schematic | loop |
 | power | at most 2 mW | 1.70 mW | schematic | channel |
@@ -52,12 +52,19 @@ the calibrated code. Rows not met at every corner, and the parts not built yet, 
 | logic_bench | 0 failures | 0 | RTL in Icarus | logic |
 | logic_reset | 0 unknowns | 0 | RTL in Icarus | logic |
 | calibration_code | 4 to 27 | 12 | schematic | channel |
-| feedback_time_constant | 50 to 250 ns | 82 ns | schematic | channel |
+| feedback_time_constant | 50 to 250 ns | 65 ns | schematic | channel |
 | model_agreement | at most 10 % | not built | | |
 | flow_setup_slack, flow_hold_slack, flow_routing | | not built | | |
 
-At the fast corner the channel calibrates (code 9, 25.8 ns, 7.75 mV/fC, 454 e-); at the slow
-corner the calibration ends with fail high, so that corner's rows are open.
+At the fast corner the channel calibrates (code 9, 25.8 ns, 7.75 mV/fC, 454 e-, tau_f 51 ns); at
+the slow corner the calibration ends at code 16 with fail high, so that corner's rows are open,
+and 18 of the 30 mismatch samples do not calibrate. The causes are in `doc/failures.md`.
+
+![Calibration and shaped pulse at tt](doc/channel_tt.png)
+
+The figure shows the calibration (preamplifier output and the trial codes) and the shaped 10 fC
+pulse at 2 pF, from the same run at tt, on the schematic. It is drawn by `doc/plots.py`
+(`make plots`, which needs the packages in `doc/requirements.txt`).
 
 ## Use
 
