@@ -167,7 +167,7 @@ def main():
         calibrated = calibrate(env, folder)
         code = int(calibrated["cal_code"])
         loopgain.run_ngspice(noise_deck(env, folder, code), folder)
-        harness.check_operating_point(folder)
+        harness.check_operating_point(folder, code, env["SIGNOFF_VDD"])
         total, terms = read_totals(os.path.join(folder, "noise_totals.txt"))
         time, vectors = read_wrdata(os.path.join(folder, "step.dat"), ["v(sh_out)"])
         _, height, _ = pulse(time, vectors["v(sh_out)"], STEP_TIME, STEP_TIME + 300e-9, 100e-9)

@@ -56,7 +56,7 @@ def controller(folder):
 
 
 def static_front(code, detector, inject=0, compare_reset=1):
-    """The front end at a fixed code, with its controls held through kit buffers.
+    """The front end at a fixed code, with its controls held through 1 kOhm source resistances.
 
     detector is a list of lines that load the input net in.
     """
@@ -67,17 +67,18 @@ def static_front(code, detector, inject=0, compare_reset=1):
     controls.update({"inj": inject, "cmp_rst": compare_reset, "cmp_clk": 0})
     for name, level in controls.items():
         lines.append(f"V{name} {name}_level 0 {{{level}*vdd}}")
-        lines.append(f"xbuffer_{name} {name}_level {name} vdd 0 sg13g2_buf_1")
+        lines.append(f"R{name} {name}_level {name} 1k")
     lines.extend(detector)
     lines.append("xfront in out sh_out vcal code4 code3 code2 code1 code0 inj cmp_rst cmp_clk cmp "
                  "vdd 0 channel_front")
     return lines
 
 
-OPERATING_POINT = ["print v(xfront.vref) v(xfront.vcm) v(out) > operating_point.txt"]
+OPERATING_POINT = ["print v(xfront.vref) v(xfront.vcm) v(out) v(code4) v(code3) v(code2) v(code1) v(code0)"
+                   " > operating_point.txt"]
 
 
-def check_operating_point(folder):
+def check_operating_point(folder, code, supply):
     """Refuse an operating point that is not the working state of the front end.
 
     ngspice falls back to a transient operating point when its DC iterations fail, and a
@@ -99,6 +100,10 @@ def check_operating_point(folder):
     if not (0.45 < vref < 0.75 and 0.3 < vcm < 0.5 and abs(out - vref) < 0.1):
         raise MeasureError(f"operating point is not the working state: vref {vref:.3f} V, "
                            f"vcm {vcm:.3f} V, out {out:.3f} V")
+    for bit in range(5):
+        level = values.get(f"v(code{bit})")
+        if level is None or abs(level - supply * ((code >> bit) & 1)) > 0.1 * supply:
+            raise MeasureError(f"code bit {bit} sits at {level} V at the operating point")
     return values
 
 

@@ -36,7 +36,7 @@ def main():
                                                  after_op=harness.OPERATING_POINT))
         deck = harness.write_deck(folder, "loop", "preamplifier loop gain", body)
         loopgain.run_ngspice(deck, folder)
-        harness.check_operating_point(folder)
+        harness.check_operating_point(folder, CODE, env["SIGNOFF_VDD"])
         frequency, gain = loopgain.loop_gain_from_files(os.path.join(folder, "loop"))
         margin, crossing = loopgain.worst_margin(frequency, gain)
     except MeasureError as error:

@@ -33,7 +33,7 @@ def main():
                                                      after_op=harness.OPERATING_POINT))
             deck = harness.write_deck(folder, f"amp{index}", f"shaper amplifier {index} loop gain", body)
             loopgain.run_ngspice(deck, folder)
-            harness.check_operating_point(folder)
+            harness.check_operating_point(folder, CODE, env["SIGNOFF_VDD"])
             frequency, gain = loopgain.loop_gain_from_files(os.path.join(folder, f"amp{index}"))
             margin, crossing = loopgain.worst_margin(frequency, gain)
             figures[f"pm_amp{index}_deg"] = margin

@@ -3,10 +3,11 @@
 * input sampling
 * in is stored on cin while rst is high, and vth on cref through a matching switch
 * the tail's rise kicks about 15 fC into each latch gate; inp reaches ground only through cin
-* in series with the 1.2 pF on in, so cref is that series value (300 fF) to give both gates
-* the same kick
+* in series with the load on in, so cref (267 fF) is set to give both gates the same kick with
+* the preamplifier's output as that load. the threshold moves by about 1 mV for every 10 fF of
+* cref, so the comparator belongs with the preamplifier it was balanced for
 xcin in inp cap_cmim w=16.3u l=16.3u
-xcref vss inn cap_cmim w=14.1u l=14.1u
+xcref vss inn cap_cmim w=13.3u l=13.3u
 xsin inp rst vcm vss sg13_lv_nmos w=0.3u l=0.13u
 xsref inn rst vth vss sg13_lv_nmos w=0.3u l=0.13u
 

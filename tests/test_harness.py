@@ -26,3 +26,31 @@ def test_static_front_sets_each_code_bit():
                       "Vcode3": "{1*vdd}", "Vcode4": "{0*vdd}"}
     with pytest.raises(MeasureError):
         harness.static_front(32, [])
+
+
+def write_point(folder, vref=0.57, vcm=0.39, out=0.57, bits=(0, 1, 0, 1, 0)):
+    lines = [f"v(xfront.vref) = {vref}", f"v(xfront.vcm) = {vcm}", f"v(out) = {out}"]
+    lines += [f"v(code{bit}) = {1.2 * level}" for bit, level in enumerate(bits)]
+    (folder / "operating_point.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_operating_point_accepts_the_working_state(tmp_path):
+    write_point(tmp_path)
+    assert harness.check_operating_point(str(tmp_path), 10, 1.2)["v(out)"] == pytest.approx(0.57)
+
+
+@pytest.mark.parametrize("kwargs, code", [
+    ({"out": 0.75}, 10),
+    ({"vref": 0.05}, 10),
+    ({}, 5),
+    ({"bits": (0.5, 1, 0, 1, 0)}, 10),
+])
+def test_operating_point_refuses_another_state(tmp_path, kwargs, code):
+    write_point(tmp_path, **kwargs)
+    with pytest.raises(MeasureError):
+        harness.check_operating_point(str(tmp_path), code, 1.2)
+
+
+def test_operating_point_missing_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        harness.check_operating_point(str(tmp_path), 10, 1.2)

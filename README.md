@@ -37,28 +37,29 @@ the calibrated code. Rows not met at every corner, and the parts not built yet, 
 
 | Row | Limit | Value at tt | Source | Bench |
 |---|---|---|---|---|
-| peaking_time | 20 to 30 ns | 29.0 ns | schematic | channel |
-| enc | at most 500 e- | 392 e- (.noise estimate) | schematic | enc |
-| enc_stretch | at most 350 e- | 392 e- (.noise estimate, not met) | schematic | enc |
-| baseline_return | at most 1 % | 0.30 % | schematic | channel |
-| baseline_return_mismatch | at most 1 % | 7 of 10 tt samples calibrate, at most 0.37 % (open) | schematic | channel |
+| peaking_time | 20 to 30 ns | 28.5 ns | schematic | channel |
+| enc | at most 500 e- | 364 e- (.noise estimate) | schematic | enc |
+| enc_stretch | at most 350 e- | 364 e- (.noise estimate, not met) | schematic | enc |
+| baseline_return | at most 1 % | 0.37 % | schematic | channel |
+| baseline_return_mismatch | at most 1 % | all 10 tt samples, at most 0.46 % (open at slow and fast) | schematic | channel |
 | calibration_cycles | at most 64 | 61 | schematic | channel |
-| phase_margin | at least 55 deg, 0 to 5 pF | 84.4 deg (0 pF) | schematic | loop |
+| phase_margin | at least 55 deg, 0 to 5 pF | 85.2 deg (0 pF) | schematic | loop |
 | power | at most 2 mW | 1.70 mW | schematic | channel |
-| function_typical | 5 to 40 mV/fC | 11.5 mV/fC | schematic | channel |
-| function | 5 to 40 mV/fC | 11.5 mV/fC | schematic | channel |
-| shaper_stability | at least 55 deg | 79.9 deg | schematic | shaper_loop |
+| function_typical | 5 to 40 mV/fC | 11.4 mV/fC | schematic | channel |
+| function | 5 to 40 mV/fC | 11.4 mV/fC | schematic | channel |
+| shaper_stability | at least 55 deg | 84.8 deg | schematic | shaper_loop |
 | bias_startup | at most 2 us | 1.14 us | schematic | startup |
 | logic_bench | 0 failures | 0 | RTL in Icarus | logic |
 | logic_reset | 0 unknowns | 0 | RTL in Icarus | logic |
-| calibration_code | 4 to 27 | 12 | schematic | channel |
-| feedback_time_constant | 50 to 250 ns | 65 ns | schematic | channel |
+| calibration_code | 4 to 27 | 10 | schematic | channel |
+| feedback_time_constant | 50 to 250 ns | 77 ns | schematic | channel |
 | model_agreement | at most 10 % | not built | | |
 | flow_setup_slack, flow_hold_slack, flow_routing | | not built | | |
 
-At the fast corner the channel calibrates (code 9, 25.8 ns, 7.75 mV/fC, 454 e-, tau_f 51 ns); at
-the slow corner the calibration ends at code 16 with fail high, so that corner's rows are open,
-and 18 of the 30 mismatch samples do not calibrate. The causes are in `doc/failures.md`.
+At the fast corner the channel calibrates (code 6, 25.4 ns, 7.63 mV/fC, 451 e-, tau_f 72 ns). At
+the slow corner the calibration ends with fail high, so that corner's rows are open, and 10 of
+the 30 mismatch samples do not calibrate (4 at fast, 6 at slow). The causes are in
+`doc/failures.md`.
 
 ![Calibration and shaped pulse at tt](doc/channel_tt.png)
 

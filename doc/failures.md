@@ -67,6 +67,13 @@ side, which reaches ground only through the coupling capacitor in series with th
 kicked about 9 mV more than the reference side. Fix: the reference side's capacitor is sized to
 that series value (300 fF). The threshold on `in` is now 18.4 mV.
 
+**Threshold of 8 to 10 mV in the channel.** The kickback balance had been set with a plain
+1.2 pF load on `in`; on the real preamplifier output the input side kicked less than the
+reference side, the threshold fell well under the 15 mV of the tap, the search chose codes 12 to
+16 for a tau_f of 45 to 65 ns, and 3 of 10 mismatch samples at tt ended with fail high. Fix: cref
+from 300 to 267 fF, balanced on the channel. A cref of 400 fF moved the other way (codes 28 to
+31). With 267 fF every tt sample calibrates (codes 7 to 14, tau_f 60 to 85 ns).
+
 **Offset sigma 2.76 mV.** Larger latch pairs made it worse, because more capacitance on the
 internal nodes means less gain before the latch. Fix: the tail was cut from 8 to 2 um, giving
 2.16 mV on `in`.
@@ -139,4 +146,13 @@ trial at the same code sees 8.6 mV and fails. The comparator's threshold in the 
 about 1 mV a code, so a shift of 2 mV between trials moves the decision by two or three codes.
 The shift is not the opposite charge's history (the same history for every trial changed
 nothing); the slow settling of the If sinks at low currents after each code change is the likely
-cause. Not fixed; the mismatch row stays open.
+cause. The comparator's kickback balance below was the larger part: with it retuned, all ten tt
+samples calibrate.
+
+**The noise and loop benches ran at full-scale If whatever the code.** Their static controls went
+through kit buffers, and with those in the deck ngspice's DC iterations failed and fell back to a
+solution with every buffer output near half the supply, which the DAC's steering switches read
+as full scale. The first ENC figures (392 e- at tt, 454 e- at fast) were therefore taken at about
+190 nA. Fix: the static controls are driven through 1 kOhm source resistances, the operating
+point then converges directly, and the benches refuse an operating point whose code lines are
+not at the requested levels.
