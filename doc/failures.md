@@ -146,7 +146,7 @@ trial at the same code sees 8.6 mV and fails. The comparator's threshold in the 
 about 1 mV a code, so a shift of 2 mV between trials moves the decision by two or three codes.
 The shift is not the opposite charge's history (the same history for every trial changed
 nothing); the slow settling of the If sinks at low currents after each code change is the likely
-cause. The comparator's kickback balance below was the larger part: with it retuned, all ten tt
+cause. The comparator's kickback balance (under Comparator and injection) was the larger part: with it retuned, all ten tt
 samples calibrate.
 
 **The noise and loop benches ran at full-scale If whatever the code.** Their static controls went
