@@ -12,7 +12,6 @@ import os
 import re
 import sys
 
-import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import channel_measure
@@ -30,7 +29,7 @@ NOISE_SWEEP = "dec 30 1e3 5e9"
 GROUPS = [
     ("input", r"^xpre\.xmin$"),
     ("folding", r"^xpre\.xmfold$"),
-    ("feedback", r"^xpre\.(xmf|xmr|xmz\d+|xsin|xsr|xsz\d+|xmifb|xmfi|xmbfi|xrfilt|xmfr|xmbfr)\b"),
+    ("feedback", r"^xpre\.(xmf|xmr|xmz\d+|xsin|xsr|xsz\d+|xmifb|xmfi|xmbfi|xrfilt|xmfr|xmbfr|xmsr|xmbsr)\b"),
     ("shaper", r"^xsh\."),
 ]
 
