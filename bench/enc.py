@@ -12,7 +12,6 @@ import os
 import re
 import sys
 
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import channel_measure
 import harness
@@ -107,16 +106,15 @@ def generators(terms):
     is several times the sum of its generators, while the overall total agrees with that sum.
     """
     names = {name for name, _ in terms}
+    owner = {}
+    for name in names:
+        cuts = (index for index in range(len(name) - 1, 0, -1) if name[index] == "_")
+        owner[name] = next((name[:index] for index in cuts if name[:index] in names), name)
+    devices = {device for name, device in owner.items() if device != name}
     squares = {}
     for name, value in terms:
-        if any(other.startswith(name + "_") for other in names):
-            continue
-        device = name
-        for index in range(len(name) - 1, 0, -1):
-            if name[index] == "_" and name[:index] in names:
-                device = name[:index]
-                break
-        squares[device] = squares.get(device, 0.0) + value ** 2
+        if name not in devices:
+            squares[owner[name]] = squares.get(owner[name], 0.0) + value ** 2
     return squares
 
 

@@ -20,7 +20,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 
 def main(path):
     time, vectors = read_wrdata(path, VECTORS)
-    code = sum((vectors[f"v(code{bit})"] > 0.6) * (1 << bit) for bit in range(5))
+    code = sum((vectors[f"v(code{bit})"] > 0.5 * vectors["v(vdd)"]) * (1 << bit) for bit in range(5))
     charges = steps(time, vectors["v(test_source)"], threshold=2e-3, settle=5e-9)
     large = charges[-1][0]
 

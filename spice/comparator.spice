@@ -4,8 +4,8 @@
 * in is stored on cin while rst is high, and vth on cref through a matching switch
 * the tail's rise kicks about 15 fC into each latch gate; inp reaches ground only through cin
 * in series with the load on in, so cref (267 fF) is set to give both gates the same kick with
-* the preamplifier's output as that load. the threshold moves by about 1 mV for every 10 fF of
-* cref, so the comparator belongs with the preamplifier it was balanced for
+* the preamplifier's output as that load. 33 fF more cref moved the calibrated code from 10 to
+* 12 at tt, so the comparator belongs with the preamplifier it was balanced for
 xcin in inp cap_cmim w=16.3u l=16.3u
 xcref vss inn cap_cmim w=13.3u l=13.3u
 xsin inp rst vcm vss sg13_lv_nmos w=0.3u l=0.13u
