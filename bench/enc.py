@@ -26,9 +26,9 @@ NOISE_SWEEP = "dec 30 1e3 5e9"
 
 # device groups, by the instance path under the front end
 GROUPS = [
-    ("input", r"^xpre\.xmin$"),
-    ("folding", r"^xpre\.xmfold$"),
-    ("feedback", r"^xpre\.(xmf|xmr|xmz\d+|xsin|xsr|xsz\d+|xmifb|xmfi|xmbfi|xrfilt|xmfr|xmbfr|xmsr|xmbsr)\b"),
+    ("input", r"^xpre\.xcore\.xmin$"),
+    ("folding", r"^xpre\.xcore\.xmfold$"),
+    ("feedback", r"^xpre\.(xcore\.(xmf|xmr|xmz\d+|xsin|xsr|xsz\d+)|xbias\.(xmifb|xmfi|xmbfi|xrfilt|xmfr|xmbfr|xmsr|xmbsr))\b"),
     ("shaper", r"^xsh\."),
 ]
 

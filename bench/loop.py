@@ -14,8 +14,8 @@ import loopgain
 from measure import MeasureError
 
 CODE = 7
-BREAK = ("preamp", "xmin", "in")
-PATH = "xfront.xpre"
+BREAK = ("preamp_core", "xmin", "in")
+PATH = "xfront.xpre.xcore"
 
 
 def main():

@@ -1,4 +1,15 @@
-* readout channel: the five analog blocks, and the channel with its calibration controller
+* readout channel: the preamplifier from its two leaves, the five analog blocks, and the channel
+* with its calibration controller
+
+.subckt preamp in out pz ibias ifb vref vdd vss
+xcore in out pz gate rdrain vref bpfilt vbcfilt vbpcfilt vbncfilt sinkgate ifsink vdd vss preamp_core
+xbias ibias ifb gate rdrain bpfilt vbcfilt vbpcfilt vbncfilt sinkgate ifsink vdd vss preamp_bias
+
+* wire loads of the core, until it is drawn
+xwin in vss cparasitic c=50f
+xwout out vss cparasitic c=40f
+xwpz pz vss cparasitic c=40f
+.ends preamp
 
 .subckt channel_front in out sh_out vcal code4 code3 code2 code1 code0 inj cmp_rst cmp_clk cmp vdd vss
 xbias code4 code3 code2 code1 code0 ipre ish ifb vref vcm vth vdd vss bias

@@ -21,9 +21,9 @@ def test_devices_add_their_generators_and_ignore_their_own_entry():
     assert total == pytest.approx(5e-4)
     squares = enc.generators(terms)
     # the resistor's own entry (9.9e-4) is ignored in favour of its generator
-    assert math.sqrt(squares["n.xfront.xpre.xrfilt.nr1"]) == pytest.approx(1.6e-4)
+    assert math.sqrt(squares["n.xfront.xpre.xbias.xrfilt.nr1"]) == pytest.approx(1.6e-4)
     # a generator printed twice counts once for each printing
-    assert math.sqrt(squares["n.xfront.xpre.xmin.nsg13_lv_nmos"]) == pytest.approx(
+    assert math.sqrt(squares["n.xfront.xpre.xcore.xmin.nsg13_lv_nmos"]) == pytest.approx(
         math.sqrt(2.4e-4 ** 2 + 1.2e-4 ** 2 + 1.2e-4 ** 2))
     assert len(squares) == 8
 

@@ -1,0 +1,53 @@
+* preamplifier bias: mirrors, gate filters, replica followers and the if mirror
+
+.subckt preamp_bias ibias ifb gate rdrain bpfilt vbcfilt vbpcfilt vbncfilt sinkgate ifsink vdd vss
+
+* bias from ibias
+xmb ibias ibias vss vss sg13_lv_nmos w=20u l=1u ng=4
+xmbf bpf ibias vss vss sg13_lv_nmos w=20u l=1u ng=4 m=2
+xmbp bpf bpf vdd vdd sg13_lv_pmos w=3u l=0.5u
+xmbpc vbpc ibias vss vss sg13_lv_nmos w=10u l=1u ng=2
+xmdpc vbpc vbpc vdd vdd sg13_lv_pmos w=0.4u l=0.85u
+xmbc vbc bpf vdd vdd sg13_lv_pmos w=0.75u l=0.5u
+xmdc vbc vbc vss vss sg13_lv_nmos w=0.5u l=4u
+xmbnc vbnc bpf vdd vdd sg13_lv_pmos w=0.75u l=0.5u
+xmdnc vbnc vbnc vss vss sg13_lv_nmos w=0.5u l=2u
+
+* gate filters on the 44x and 12x mirrors, about 200 kohm and 2.4 pf; without them the mirror
+* noise, multiplied by the ratio, reads about 10 times the input device at the output
+xrfold bpf bpfilt vss rppd w=0.5u l=400u
+xcfold vdd bpfilt cap_cmim w=40u l=40u
+xrsink ibias sinkgate vss rppd w=0.5u l=400u
+xcsink sinkgate vss cap_cmim w=40u l=40u
+
+* cascode gate filters; the input cascode gate reaches in through cgd of the input device
+* the pmos cascode gate gets 2.4 pf because cgd of xmpc couples out onto it, and with 0.6 pf the
+* cascode lost a third of its output resistance at a few mhz (charge collection fell by 2 %)
+xrbc vbc vbcfilt vss rppd w=0.5u l=200u
+xcbc vbcfilt vss cap_cmim w=30u l=30u
+xrbpc vbpc vbpcfilt vss rppd w=0.5u l=200u
+xcbpc vdd vbpcfilt cap_cmim w=40u l=40u
+xrbnc vbnc vbncfilt vss rppd w=0.5u l=200u
+xcbnc vbncfilt vss cap_cmim w=20u l=20u
+
+* replica followers
+* the diode loop of mr closes through a pmos and an nmos follower whose gate-source drops nearly
+* cancel, so mr stays saturated and the baseline stays on vref at every code. the nmos follower
+* runs at 10 ua, because it must hold the gate line against the step that out couples onto it
+xmsr shift rdrain vss shift sg13_lv_pmos w=20u l=0.5u
+xmbsr shift bpfilt vdd vdd sg13_lv_pmos w=0.75u l=1u
+xmfr vdd shift gate vss sg13_lv_nmos w=6u l=0.5u
+xmbfr gate ibias vss vss sg13_lv_nmos w=20u l=1u
+
+* dominant pole of the replica loop, sized for the highest code
+xcr rdrain vss cap_cmim w=3u l=3u
+
+* if mirror, followed diode
+xmifb ifb ifgate vss vss sg13_lv_nmos w=0.2u l=20u
+xmfi vdd ifb ifgate vss sg13_lv_nmos w=10u l=1u
+xmbfi ifgate ibias vss vss sg13_lv_nmos w=6u l=1u
+
+* gate filter on the sinks, 50 kohm into about 0.5 pf
+xrfilt ifgate ifsink vss rppd w=0.5u l=48u
+
+.ends preamp_bias
