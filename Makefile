@@ -3,7 +3,7 @@ CONFIG := signoff/channel.toml
 CORNER ?= tt
 BENCH ?= channel
 
-.PHONY: all channel rtl bench tables sizing plots unit signoff pending test clean
+.PHONY: all channel rtl bench tables sizing plots unit signoff pending test doubled-wait clean
 
 all: channel
 
@@ -40,6 +40,10 @@ pending:
 	@cat signoff/pending
 
 test: unit pending signoff
+
+# outside CI: calibration with the controller's waits as built and doubled, at each corner
+doubled-wait:
+	signoff sim bench/doubled_wait.toml doubled_wait --corner tt,slow,fast --samples 0 -j 2 --out build/doubled_wait
 
 clean:
 	rm -rf build

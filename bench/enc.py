@@ -4,13 +4,16 @@ The channel deck runs first, calibration and test pulses included, and its figur
 as the channel bench checks them. The front end is then held at the calibrated code; .noise
 gives the output noise at sh_out, integrated over frequency for each device, and a 1 fC step
 through the same test capacitor gives the charge gain. The ENC of a device group is its
-integrated output noise over the peak output of one electron.
+integrated output noise over the peak output of one electron. Two AC runs at the same controls
+give the charge that a change of vcal puts on the input, in electrons per mV.
 """
 
 import math
 import os
 import re
 import sys
+
+import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import channel_measure
@@ -63,10 +66,50 @@ def noise_deck(env, folder, code):
         "print all > noise_totals.txt",
         "tran 0.1n 600n",
         "wrdata step.dat v(sh_out)",
+        "alter @vtest[acmag] = 1",
+        f"ac {NOISE_SWEEP}",
+        "wrdata test_ac.dat vm(sh_out)",
+        "alter @vtest[acmag] = 0",
+        "alter @vcal[acmag] = 1",
+        f"ac {NOISE_SWEEP}",
+        "wrdata vcal_ac.dat vm(sh_out)",
         ".endc",
     ]
     body = harness.includes(env) + harness.static_front(code, detector) + control
     return harness.write_deck(folder, "noise", "channel noise at the calibrated code", body)
+
+
+def read_spectrum(path):
+    """Frequency and magnitude columns of an ngspice wrdata file of one AC magnitude."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            raw = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if header[:1] != ["frequency"] or len(header) != 2 or raw.shape[1] != 2:
+        raise MeasureError(f"{path}: expected a frequency and one magnitude column")
+    if raw.shape[0] < 10 or not np.all(np.isfinite(raw)):
+        raise MeasureError(f"{path}: too few rows or non-finite values")
+    if np.any(np.diff(raw[:, 0]) <= 0) or raw[0, 0] <= 0:
+        raise MeasureError(f"{path}: frequency is not positive and rising")
+    return raw[:, 0], raw[:, 1]
+
+
+def vcal_transfer(test_spectrum, vcal_spectrum):
+    """Charge at the input, in electrons for each mV on vcal, from the peak gains of sh_out.
+
+    The test source reaches the input through the test capacitor, so its gain per volt is the
+    gain for TEST_CAPACITANCE coulombs per volt.
+    """
+    (test_frequency, test_gain), (vcal_frequency, vcal_gain) = test_spectrum, vcal_spectrum
+    if len(test_frequency) != len(vcal_frequency) or not np.allclose(test_frequency, vcal_frequency):
+        raise MeasureError("the two AC runs have different frequencies")
+    peak = float(np.max(test_gain))
+    if peak <= 0:
+        raise MeasureError("the test charge gives no output in the AC run")
+    coulombs_per_volt = float(np.max(vcal_gain)) / peak * TEST_CAPACITANCE
+    return coulombs_per_volt * 1e-3 / ELECTRON
 
 
 def read_totals(path):
@@ -171,6 +214,8 @@ def main():
         if height <= 0:
             raise MeasureError("the 1 fC step gives no positive pulse")
         figures = enc_figures(total, terms, height / (TEST_STEP * TEST_CAPACITANCE))
+        figures["vcal_e_per_mv"] = vcal_transfer(read_spectrum(os.path.join(folder, "test_ac.dat")),
+                                                 read_spectrum(os.path.join(folder, "vcal_ac.dat")))
     except MeasureError as error:
         return harness.fail(error)
     figures["cal_code"] = code

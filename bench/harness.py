@@ -55,16 +55,17 @@ def controller(folder):
     return f".include {path}"
 
 
-def static_front(code, detector, inject=0, compare_reset=1):
+def static_front(code, detector, inject=1, compare_reset=1, compare_clock=1):
     """The front end at a fixed code, with its controls held through 1 kOhm source resistances.
 
-    detector is a list of lines that load the input net in.
+    detector is a list of lines that load the input net in. The defaults are the controls after
+    calibration: the injection plate parked on vss and the comparator asleep.
     """
     if not 0 <= code <= 31:
         raise MeasureError(f"code {code} is out of range")
     lines = ["Vdd vdd 0 {vdd}", "Vcal vcal_source 0 1.0", "Rcal vcal_source vcal 100"]
     controls = {f"code{bit}": (code >> bit) & 1 for bit in range(5)}
-    controls.update({"inj": inject, "cmp_rst": compare_reset, "cmp_clk": 0})
+    controls.update({"inj": inject, "cmp_rst": compare_reset, "cmp_clk": compare_clock})
     for name, level in controls.items():
         lines.append(f"V{name} {name}_level 0 {{{level}*vdd}}")
         lines.append(f"R{name} {name}_level {name} 1k")

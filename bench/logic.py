@@ -12,8 +12,8 @@ BUILD = ROOT / "build" / "rtl"
 DESIGN = ROOT / "rtl" / "cal_ctrl.sv"
 
 RUNS = [
-    ("tb_cal_ctrl", "failures"),
-    ("reset_test", "reset_unknowns"),
+    ("tb_cal_ctrl", ["failures", "random_misses"]),
+    ("reset_test", ["reset_unknowns"]),
 ]
 
 
@@ -39,7 +39,7 @@ def tool(name):
     return path
 
 
-def run(top, name):
+def run(top, names):
     BUILD.mkdir(parents=True, exist_ok=True)
     image = BUILD / f"{top}.vvp"
     compiled = subprocess.run([tool("iverilog"), "-g2012", "-o", str(image), str(ROOT / "rtl" / f"{top}.sv"), str(DESIGN)],
@@ -51,14 +51,14 @@ def run(top, name):
     if ran.returncode != 0:
         raise BenchError(f"vvp failed on {top} with status {ran.returncode}:\n{ran.stdout}{ran.stderr}")
     for line in ran.stdout.splitlines():
-        if line.startswith("FAIL"):
+        if line.startswith(("FAIL", "MISS")):
             print(line, file=sys.stderr)
-    return parse_count(ran.stdout, name)
+    return [(name, parse_count(ran.stdout, name)) for name in names]
 
 
 def main():
     try:
-        counts = [(name, run(top, name)) for top, name in RUNS]
+        counts = [count for top, names in RUNS for count in run(top, names)]
     except (BenchError, OSError, subprocess.SubprocessError) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1

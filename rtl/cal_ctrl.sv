@@ -1,6 +1,11 @@
 `timescale 1ns/1ps
 
-module cal_ctrl (
+module cal_ctrl #(
+  // cycles of full-scale current after the plate returns, and then at the trial code before
+  // the injection; a trial lasts RECOVERY + SETTLE + 2 cycles
+  parameter int RECOVERY = 3,
+  parameter int SETTLE = 5
+) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       cmp,
@@ -13,87 +18,95 @@ module cal_ctrl (
 );
 
   localparam logic [4:0] FULL_SCALE = 5'd31;
-  localparam logic [2:0] CONFIRM = 3'd5;
+  localparam logic [2:0] MARGIN_TRIAL = 3'd5;
+  localparam int CODE_PHASE = RECOVERY - 1;
+  localparam int INJECT_PHASE = RECOVERY + SETTLE - 1;
+  localparam int CLOCK_PHASE = INJECT_PHASE + 1;
+  localparam int LAST_PHASE = CLOCK_PHASE + 1;
 
   logic       active;
-  logic [3:0] phase;
+  logic       primed;
+  logic [4:0] phase;
   logic [2:0] trial;
   logic [4:0] trial_code;
   logic [4:0] sar;
-  logic       confirm_failed;
 
   // sar holds every bit whose trial failed, so it is the largest failing code
+  logic [4:0] next_sar;
   logic [4:0] result;
-  assign result = (sar == FULL_SCALE) ? FULL_SCALE : sar + 5'd1;
+  logic [4:0] margin_code;
+  logic [4:0] final_result;
+  logic [4:0] raised_code;
+  assign next_sar = cmp ? trial_code : sar;
+  assign result = (next_sar == FULL_SCALE) ? FULL_SCALE : next_sar + 5'd1;
+  assign margin_code = (result == FULL_SCALE) ? FULL_SCALE : result + 5'd1;
+  assign final_result = (sar == FULL_SCALE) ? FULL_SCALE : sar + 5'd1;
+  assign raised_code = (trial_code == FULL_SCALE) ? FULL_SCALE : trial_code + 5'd1;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      active         <= 1'b0;
-      phase          <= 4'd0;
-      trial          <= 3'd0;
-      trial_code     <= 5'd0;
-      sar            <= 5'd0;
-      confirm_failed <= 1'b0;
-      code           <= FULL_SCALE;
-      inj            <= 1'b0;
-      cmp_clk        <= 1'b0;
-      done           <= 1'b0;
-      fail           <= 1'b0;
+      active     <= 1'b0;
+      primed     <= 1'b0;
+      phase      <= 5'd0;
+      trial      <= 3'd0;
+      trial_code <= 5'd0;
+      sar        <= 5'd0;
+      code       <= FULL_SCALE;
+      inj        <= 1'b0;
+      cmp_clk    <= 1'b0;
+      done       <= 1'b0;
+      fail       <= 1'b0;
     end else if (!active && !done) begin
-      // first trial starts on the first edge
+      // a charge without a decision comes first, so that the first trial follows the same
+      // injection, opposite charge and recovery as every later one
       active     <= 1'b1;
-      phase      <= 4'd0;
+      phase      <= CLOCK_PHASE;
       trial      <= 3'd0;
       trial_code <= 5'b10000;
-      code       <= 5'b10000;
+      inj        <= 1'b1;
     end else if (active) begin
-      phase <= (phase == 4'd9) ? 4'd0 : phase + 4'd1;
+      phase <= (phase == LAST_PHASE) ? 5'd0 : phase + 5'd1;
 
-      case (phase)
-        4'd4: inj <= 1'b1;
+      if (phase == CODE_PHASE)
+        code <= trial_code;
 
-        4'd5: cmp_clk <= 1'b1;
+      if (phase == INJECT_PHASE)
+        inj <= 1'b1;
 
-        4'd6: begin
-          inj     <= 1'b0;
-          cmp_clk <= 1'b0;
-          code    <= FULL_SCALE;
-          if (trial == CONFIRM)
-            confirm_failed <= cmp;
-          else if (cmp)
-            sar <= trial_code;
+      if (phase == CLOCK_PHASE && primed)
+        cmp_clk <= 1'b1;
+
+      if (phase == LAST_PHASE && !primed) begin
+        primed <= 1'b1;
+        inj    <= 1'b0;
+      end else if (phase == LAST_PHASE) begin
+        if (trial == MARGIN_TRIAL) begin
+          // the margin trial tests one code above the result; a failure there moves the result
+          // up by two codes instead of flagging it, because it only shows that the threshold
+          // lies within a code of the result
+          active <= 1'b0;
+          done   <= 1'b1;
+          code   <= cmp ? raised_code : final_result;
+          fail   <= sar == FULL_SCALE || sar == 5'd0 || (cmp && trial_code == FULL_SCALE);
+        end else begin
+          cmp_clk    <= 1'b0;
+          inj        <= 1'b0;
+          code       <= FULL_SCALE;
+          trial      <= trial + 3'd1;
+          sar        <= next_sar;
+          trial_code <= (trial == MARGIN_TRIAL - 3'd1) ? margin_code : next_sar | (5'b01000 >> trial);
         end
-
-        // three cycles of full scale bring the output back from the opposite charge
-        4'd9: begin
-          if (trial == CONFIRM) begin
-            active <= 1'b0;
-            done   <= 1'b1;
-            code   <= trial_code;
-            fail   <= confirm_failed || sar == FULL_SCALE || sar == 5'd0;
-          end else begin
-            trial <= trial + 3'd1;
-            if (trial == CONFIRM - 3'd1) begin
-              trial_code <= result;
-              code       <= result;
-            end else begin
-              trial_code <= sar | (5'b01000 >> trial);
-              code       <= sar | (5'b01000 >> trial);
-            end
-          end
-        end
-
-        default: ;
-      endcase
+      end
     end
   end
 
-  // release half a period before the injection edge, restore after the sample
+  // release half a period before the injection edge, restore half a period after the sample;
+  // after done the comparator sleeps with cmp_rst and cmp_clk both high
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n)
       cmp_rst <= 1'b1;
     else
-      cmp_rst <= !(active && phase >= 4'd4 && phase <= 4'd6);
+      cmp_rst <= !(active && primed && phase >= INJECT_PHASE && phase <= LAST_PHASE);
   end
 
 endmodule

@@ -37,11 +37,11 @@ module reset_test;
   // put every register back to unknown
   task automatic scramble;
     dut.active = 'x;
+    dut.primed = 'x;
     dut.phase = 'x;
     dut.trial = 'x;
     dut.trial_code = 'x;
     dut.sar = 'x;
-    dut.confirm_failed = 'x;
     dut.code = 'x;
     dut.inj = 'x;
     dut.cmp_clk = 'x;

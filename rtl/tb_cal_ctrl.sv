@@ -15,11 +15,18 @@ module tb_cal_ctrl;
   always #(PERIOD / 2) clk = ~clk;
 
   // comparator model
-  // model 0: threshold, 1: stuck high, 2: stuck low, 3: threshold but the sixth decision fails
-  int   model = 0;
-  int   threshold = 16;
-  int   decisions = 0;
-  logic decision = 1'b0;
+  // model 0: threshold, 1: stuck high, 2: stuck low, 3: threshold but the sixth decision fails,
+  // 4: threshold with random decisions within one code of it
+  int          model = 0;
+  int          threshold = 16;
+  int          decisions = 0;
+  logic        decision = 1'b0;
+  int unsigned random_state = 1;
+
+  function automatic logic coin();
+    random_state = random_state * 32'd1664525 + 32'd1013904223;
+    return random_state[31];
+  endfunction
 
   always @(posedge cmp_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -30,6 +37,7 @@ module tb_cal_ctrl;
         1: decision = 1'b1;
         2: decision = 1'b0;
         3: decision = (decisions == 6) ? 1'b1 : (code < threshold);
+        4: decision = (code >= threshold - 1 && code <= threshold + 1) ? coin() : (code < threshold);
         default: decision = (code < threshold);
       endcase
     end
@@ -51,6 +59,7 @@ module tb_cal_ctrl;
   // protocol monitor
   int   edges = 0;
   int   inj_edge = -1;
+  int   plate_edge = -100;
   int   code_edge = 0;
   int   rst_low_edge = -100;
   real  rst_fall_time = 0.0;
@@ -72,13 +81,16 @@ module tb_cal_ctrl;
   end
 
   always @(posedge inj) begin
-    if (monitor) begin
+    if (monitor && edges == 1) begin
+      check(cmp_rst && !cmp_clk, "comparator active at the first charge");
+    end else if (monitor) begin
       inj_edge = edges;
       check(cmp_rst == 1'b0, "inj rose with cmp_rst high");
       check($realtime - rst_fall_time > 0.45 * PERIOD && $realtime - rst_fall_time < 0.55 * PERIOD,
             $sformatf("cmp_rst released %0.1f ns before inj", $realtime - rst_fall_time));
-      check(edges >= 6 && (edges - 6) % 10 == 0, $sformatf("inj on edge %0d", edges));
+      check(edges >= 11 && (edges - 11) % 10 == 0, $sformatf("inj on edge %0d", edges));
       check(edges - code_edge >= 5, $sformatf("trial code held %0d cycles before inj", edges - code_edge));
+      check(edges - plate_edge == 8, $sformatf("plate returned %0d cycles before inj", edges - plate_edge));
       check(!done, "inj after done");
     end
   end
@@ -91,7 +103,12 @@ module tb_cal_ctrl;
   end
 
   always @(negedge inj) begin
-    if (monitor) check(code == 5'd31 || done, "inj fell without full-scale code");
+    if (monitor) begin
+      plate_edge = edges;
+      check(code == 5'd31, "inj fell without full-scale code");
+      check(!done, "inj fell after done");
+      check(edges >= 3 && (edges - 3) % 10 == 0, $sformatf("inj fell on edge %0d", edges));
+    end
   end
 
   // no unknown output once reset has been applied
@@ -121,21 +138,41 @@ module tb_cal_ctrl;
     threshold = level;
     reset_pulse();
     monitor = 1'b1;
-    wait (edges == 60);
+    wait (edges == 62);
     #1;
-    check(!done, {name, ": done before cycle 61"});
-    wait (edges == 61);
+    check(!done, {name, ": done before cycle 63"});
+    wait (edges == 63);
     #1;
-    check(done, {name, ": done not at cycle 61"});
+    check(done, {name, ": done not at cycle 63"});
     check(code == want_code, $sformatf("%s: code %0d, expected %0d", name, code, want_code));
     check(fail == want_fail, $sformatf("%s: fail %b, expected %b", name, fail, want_fail));
     check(decisions == 6, $sformatf("%s: %0d decisions, expected 6", name, decisions));
     repeat (10) begin
       @(negedge clk);
-      check(done && code == want_code && fail == want_fail && !inj && cmp_rst && !cmp_clk,
+      #1;
+      check(done && code == want_code && fail == want_fail && inj && cmp_rst && cmp_clk,
             {name, ": outputs moved after done"});
     end
     monitor = 1'b0;
+  endtask
+
+  // calibration against the random model: it must end done, without fail, within two codes
+  int random_misses = 0;
+  int random_levels[] = '{4, 7, 11, 16, 20, 27};
+
+  task automatic calibrate_random(input int level, input int seed);
+    model = 4;
+    threshold = level;
+    random_state = seed;
+    reset_pulse();
+    monitor = 1'b1;
+    wait (edges == 63);
+    #1;
+    monitor = 1'b0;
+    if (!done || fail || code > level + 2 || code + 2 < level) begin
+      random_misses++;
+      $display("MISS seed %0d threshold %0d: done %b fail %b code %0d", seed, level, done, fail, code);
+    end
   endtask
 
   initial begin
@@ -148,7 +185,8 @@ module tb_cal_ctrl;
     calibrate(0, 40, 5'd31, 1'b1, "threshold above full scale");
     calibrate(2, 0, 5'd1, 1'b1, "cmp stuck low");
     calibrate(0, 1, 5'd1, 1'b1, "threshold 1");
-    calibrate(3, 12, 5'd12, 1'b1, "confirming trial fails");
+    calibrate(3, 12, 5'd14, 1'b0, "margin trial fails");
+    calibrate(3, 30, 5'd31, 1'b1, "margin trial fails at full scale");
 
     // reset in mid-search
     model = 0;
@@ -161,7 +199,13 @@ module tb_cal_ctrl;
     check(code == 5'd31 && !inj && cmp_rst && !cmp_clk && !done && !fail, "asynchronous reset");
     calibrate(0, 22, 5'd22, 1'b0, "restart after reset in mid-search");
 
+    // random decisions near the threshold, ten fixed seeds
+    for (int seed = 1; seed <= 10; seed++)
+      foreach (random_levels[i])
+        calibrate_random(random_levels[i], seed * 7919);
+
     $display("failures = %0d", failures);
+    $display("random_misses = %0d", random_misses);
     $finish;
   end
 

@@ -2,6 +2,7 @@ import math
 import os
 import sys
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
@@ -70,3 +71,41 @@ def test_missing_or_garbled_totals_fail(tmp_path):
 def test_device_path():
     assert enc.device_path("n.xfront.xsh.xamp1.xinp.nsg13_lv_pmos") == "xsh.xamp1.xinp"
     assert enc.device_path("rtest") is None
+
+
+def spectra(coupling, shift=1.0):
+    frequency = np.logspace(3, 9, 40)
+    test_gain = 1e3 * frequency / 1e7 / (1 + (frequency / 1e7) ** 2)
+    vcal_gain = test_gain * coupling / enc.TEST_CAPACITANCE
+    return (frequency, test_gain), (frequency * shift, vcal_gain)
+
+
+def test_vcal_transfer_of_a_known_coupling():
+    one_electron_per_mv = enc.ELECTRON / 1e-3
+    assert enc.vcal_transfer(*spectra(one_electron_per_mv)) == pytest.approx(1.0)
+    assert enc.vcal_transfer(*spectra(2 * one_electron_per_mv)) == pytest.approx(2.0)
+    test, vcal = spectra(3 * one_electron_per_mv)
+    assert enc.vcal_transfer(vcal, test) != pytest.approx(3.0, rel=0.5)
+
+
+def test_vcal_transfer_refuses_mismatched_or_empty_runs():
+    with pytest.raises(MeasureError):
+        enc.vcal_transfer(*spectra(1e-16, shift=1.1))
+    (frequency, gain), vcal = spectra(1e-16)
+    with pytest.raises(MeasureError):
+        enc.vcal_transfer((frequency, 0 * gain), vcal)
+
+
+def test_spectrum_files_are_read_and_checked(tmp_path):
+    frequency = np.logspace(3, 9, 12)
+    rows = "".join(f" {f:.10e}  {1e-3 * f:.10e}\n" for f in frequency)
+    (tmp_path / "good.dat").write_text(" frequency  vm(sh_out)\n" + rows)
+    read_frequency, magnitude = enc.read_spectrum(str(tmp_path / "good.dat"))
+    assert read_frequency[-1] == pytest.approx(1e9)
+    assert magnitude[0] == pytest.approx(1.0)
+    (tmp_path / "time.dat").write_text(" time  v(sh_out)\n" + rows)
+    (tmp_path / "short.dat").write_text(" frequency  vm(sh_out)\n" + rows.splitlines(True)[0])
+    (tmp_path / "garbled.dat").write_text(" frequency  vm(sh_out)\n" + rows.replace("e+0", "x+0"))
+    for name in ["time.dat", "short.dat", "garbled.dat", "missing.dat"]:
+        with pytest.raises(MeasureError):
+            enc.read_spectrum(str(tmp_path / name))

@@ -54,3 +54,14 @@ def test_operating_point_refuses_another_state(tmp_path, kwargs, code):
 def test_operating_point_missing_fails(tmp_path):
     with pytest.raises(MeasureError):
         harness.check_operating_point(str(tmp_path), 10, 1.2)
+
+
+def test_static_front_defaults_to_the_state_after_calibration():
+    lines = harness.static_front(12, [])
+    levels = {line.split()[0]: line.split()[3] for line in lines if line.startswith("V")}
+    assert levels["Vinj"] == "{1*vdd}"
+    assert levels["Vcmp_rst"] == "{1*vdd}"
+    assert levels["Vcmp_clk"] == "{1*vdd}"
+    awake = harness.static_front(12, [], inject=0, compare_clock=0)
+    levels = {line.split()[0]: line.split()[3] for line in awake if line.startswith("V")}
+    assert levels["Vinj"] == "{0*vdd}" and levels["Vcmp_clk"] == "{0*vdd}"
