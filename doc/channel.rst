@@ -40,7 +40,8 @@ Blocks
      - Cinj = 20 fF cap_cmim to the input, its plate switched between vcal and vss
    * - comparator
      - in vth vcm rst clk q vdd vss
-     - AC-coupled input, PMOS-input StrongARM latch, NOR SR latch
+     - AC-coupled input, amplifier with output offset storage, PMOS-input StrongARM latch, NOR
+       SR latch, sleep state
    * - cal_ctrl
      - clk rst_n cmp ; code[4:0] inj cmp_rst cmp_clk done fail
      - successive-approximation search, SystemVerilog
@@ -124,40 +125,121 @@ input device at the same current density, shifted by an IR drop and buffered, wh
 above vcm, so the comparator's threshold is made on chip and moves with vcm. The DAC sources
 If = I_lsb (code + 1) from binary groups of one PMOS unit, steered so that every unit stays on.
 
+Injection
+---------
+
+The 20 fF cap_cmim Cinj joins the channel input to a plate that an inverter on vcal drives. With
+inj low the plate sits on vcal, and a rising inj drops it to vss, which puts Cinj times vcal
+(20 fC at 1.00 V) on the input in the polarity of the detector's electrons. The plate stays on vss
+after calibration, where a change of vcal reaches the input only through the off PMOS, so the vcal
+pin needs no filtering.
+
+Comparator
+----------
+
+The comparator decides whether out has risen by more than vth - vcm (15 mV) since cmp_rst fell.
+out and a reference plate reach the gates of a PMOS differential amplifier through two equal
+195 fF capacitors. While cmp_rst is high both gates and the plate sit on vcm. About 1 ns after
+cmp_rst falls the plate moves to vth, so the reference gate rises by the 15 mV step with the same
+attenuation that the signal on out sees. The amplifier has rppd loads and a gain of about 12, and
+drives the latch through 100 fF capacitors whose latch side is held on the amplifier's bias
+voltage while cmp_rst is high. The amplifier's own offset is thereby stored, and the latch
+offset is divided by the gain. The latch pair rests near weak inversion on that bias voltage.
+
+When cmp_rst and cmp_clk are both high, which the controller uses only after calibration, the
+comparator sleeps. The amplifier's bias is off, both input gates are grounded and the latch gates
+sit at vdd, so a pulse on out meets a capacitor to ground and reaches neither vcm nor vth.
+
+.. list-table:: Comparator bench, schematic
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - threshold on in, nominal (mV)
+     - 15.4
+     - 16.1
+     - 15.2
+   * - threshold spread, one sigma (mV)
+     - 0.45 (30 samples)
+     - see below
+     - see below
+   * - decision time, 5 mV overdrive (ns)
+     - 3.8
+     - 5.4
+     - 2.7
+   * - supply current during calibration (uA)
+     - 8.1
+     - 5.6
+     - 11.1
+   * - supply current asleep (nA)
+     - 3.6
+     - 1.4
+     - 45
+
 Calibration sequence
 --------------------
 
-After rst_n rises the first trial begins on the next clock edge. Each of the five search trials
-and the confirming trial takes 10 cycles:
+The controller searches for the smallest code whose output has fallen below the comparator's
+threshold one clock period after a 20 fC charge. Every trial follows the same history: the
+previous charge, the opposite charge of the returning plate, three cycles at full scale (Mf is
+off for the opposite polarity, so only If restores the output) and five cycles at the trial code.
+A charge without a decision precedes the first trial for this reason, and the code rests on the
+first trial's code during reset, because the If mirror filters remember the code for about 1 us.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 80
+   :widths: 25 75
 
-   * - Edge in trial
+   * - Clock edge after reset release
      - Action
-   * - 0
+   * - 1
+     - inj rises, a first 20 fC without a decision
+   * - 3 + 10k
+     - inj falls and the plate returns to vcal, code 31 applied (trial k = 0 to 5 starts)
+   * - 6 + 10k
      - trial code applied
-   * - 4.5 (falling)
-     - cmp_rst released, the comparator's input capacitor holds the baseline
-   * - 5
+   * - 10.5 + 10k (falling)
+     - cmp_rst released, the comparator holds the baseline of out
+   * - 11 + 10k
      - inj rises, the plate drops by vcal and 20 fC reach the input
-   * - 6
+   * - 12 + 10k
      - cmp_clk rises, the comparator decides
-   * - 7
-     - cmp sampled, inj falls, code 31 applied
-   * - 7.5 (falling)
+   * - 13 + 10k
+     - cmp sampled, cmp_clk falls, next trial
+   * - 13.5 + 10k (falling)
      - cmp_rst asserted
-   * - 10
-     - next trial code
 
-A trial whose output is still above the threshold fails, and the search keeps that bit. The
-result is the largest failing code plus one, saturated at 31, and the sixth trial confirms it.
-fail rises when the confirming trial fails, when the search saturates, or when none of the five
-search trials failed (a missing test charge or a dead comparator). done rises on edge 61.
+The first trial tests code 16. A search trial whose output is still above the threshold fails,
+and the search keeps that bit, so after five trials it holds the largest failing code, and the
+result is that code plus one (31 if every trial failed). The sixth trial tests result + 1, one
+code of margin. If it passes, result is kept. If it fails, the threshold lies within a code of
+the result, and result + 2 is kept (at most 31). fail rises when every search trial failed, when
+none failed (a missing test charge or a dead comparator), or when the sixth trial fails at code 31.
 
-The three cycles of full-scale current after each trial return the output from the opposite
-charge that the rising plate injects; Mf is off for that polarity, so only If restores it.
+done rises on edge 63, the code is applied, inj stays high so the plate stays on vss, cmp_clk
+stays high and cmp_rst rises half a cycle later, which puts the comparator to sleep. The charge
+of the last trial decays at the calibrated code long before the channel bench's first test charge
+at 9.8 us.
+
+.. list-table:: Controller parameters
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Parameter
+     - Value
+     - Meaning
+   * - RECOVERY
+     - 3
+     - cycles at full scale after the plate returns
+   * - SETTLE
+     - 5
+     - cycles at the trial code before the charge
+
+A trial lasts RECOVERY + SETTLE + 2 cycles. The doubled-wait run (``make doubled-wait``, outside
+CI) builds the controller with 6 and 10 and compares its code with the code as built.
 
 Benches
 -------
@@ -185,6 +267,8 @@ Benches
        One term is printed for each device group: input device, folding source, feedback (Mf,
        Mr, Mz, the If sinks, mirror and followers), shaper and other (bias block, cascodes and
        bias lines).
+       Two AC runs at the same controls, from the test source and from vcal, give
+       vcal_e_per_mv, the input charge for each mV on vcal with the plate parked on vss.
    * - loop
      - ``bench/loop.py``: loop gain of the preamplifier by double injection at the gate lead of
        the input device, on a copy of the netlist, with the shaper, comparator and injection
@@ -194,8 +278,22 @@ Benches
    * - startup
      - ``bench/startup.spice``: the bias block from a 0 V supply ramp; settle_us is the time until
        ipre, ifb, vref and vcm stay within 1 % of their final values.
+   * - comparator
+     - ``bench/comparator.spice``: five trials timed as in the calibration (steps of -20, +20,
+       +10, +20 and +10 mV on in, with vth - vcm = 15 mV), then asleep. It prints the wrong
+       decisions, the decision time (clock to q at 5 mV overdrive), the supply current between
+       trials and asleep, and the threshold from a bisection of eight single trials, each a fresh
+       run of the same mismatch sample.
    * - logic
      - ``bench/logic.py``: the controller's self-checking testbench and its reset test in Icarus.
+       The testbench checks the protocol timing against threshold models of the comparator, and
+       prints random_misses, the calibrations against a model that decides at random within one
+       code of its threshold (ten seeds, six thresholds) that end with fail or more than two codes
+       from the threshold.
+   * - doubled_wait
+     - ``bench/doubled_wait.py`` in ``bench/doubled_wait.toml``, outside CI: two channel runs
+       without test charges, with the controller's waits as built and doubled, printing both
+       codes and their difference.
 
 The benches are run by ``signoff``, which supplies the models of each corner and the mismatch
 samples. ngspice has no periodic noise analysis and its devices are silent in transient, so the

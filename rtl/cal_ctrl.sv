@@ -18,6 +18,7 @@ module cal_ctrl #(
 );
 
   localparam logic [4:0] FULL_SCALE = 5'd31;
+  localparam logic [4:0] FIRST_CODE = 5'b10000;
   localparam logic [2:0] MARGIN_TRIAL = 3'd5;
   localparam int CODE_PHASE = RECOVERY - 1;
   localparam int INJECT_PHASE = RECOVERY + SETTLE - 1;
@@ -51,18 +52,19 @@ module cal_ctrl #(
       trial      <= 3'd0;
       trial_code <= 5'd0;
       sar        <= 5'd0;
-      code       <= FULL_SCALE;
+      code       <= FIRST_CODE;
       inj        <= 1'b0;
       cmp_clk    <= 1'b0;
       done       <= 1'b0;
       fail       <= 1'b0;
     end else if (!active && !done) begin
       // a charge without a decision comes first, so that the first trial follows the same
-      // injection, opposite charge and recovery as every later one
+      // injection, opposite charge and recovery as every later one; the code rests on the first
+      // trial's during reset because the if mirror filters hold a memory of about 1 us
       active     <= 1'b1;
       phase      <= CLOCK_PHASE;
       trial      <= 3'd0;
-      trial_code <= 5'b10000;
+      trial_code <= FIRST_CODE;
       inj        <= 1'b1;
     end else if (active) begin
       phase <= (phase == LAST_PHASE) ? 5'd0 : phase + 5'd1;
@@ -79,6 +81,7 @@ module cal_ctrl #(
       if (phase == LAST_PHASE && !primed) begin
         primed <= 1'b1;
         inj    <= 1'b0;
+        code   <= FULL_SCALE;
       end else if (phase == LAST_PHASE) begin
         if (trial == MARGIN_TRIAL) begin
           // the margin trial tests one code above the result; a failure there moves the result

@@ -125,7 +125,7 @@ module tb_cal_ctrl;
     rst_n = 1'b0;
     #(PERIOD * 2.3);
     checked_known = 1'b1;
-    check(code == 5'd31 && !inj && cmp_rst && !cmp_clk && !done && !fail, "outputs in reset");
+    check(code == 5'd16 && !inj && cmp_rst && !cmp_clk && !done && !fail, "outputs in reset");
     @(negedge clk);
     #(PERIOD * 0.3);
     rst_n = 1'b1;
@@ -196,7 +196,7 @@ module tb_cal_ctrl;
     #(PERIOD * 0.6);
     rst_n = 1'b0;
     #2;
-    check(code == 5'd31 && !inj && cmp_rst && !cmp_clk && !done && !fail, "asynchronous reset");
+    check(code == 5'd16 && !inj && cmp_rst && !cmp_clk && !done && !fail, "asynchronous reset");
     calibrate(0, 22, 5'd22, 1'b0, "restart after reset in mid-search");
 
     // random decisions near the threshold, ten fixed seeds

@@ -78,6 +78,38 @@ from 300 to 267 fF, balanced on the channel. A cref of 400 fF moved the other wa
 internal nodes means less gain before the latch. Fix: the tail was cut from 8 to 2 um, giving
 2.16 mV on `in`.
 
+**Offset sigma 2.16 mV, 43 % of the threshold at 3 sigma.** The latch decided directly on the
+coupled input, so the mismatch of its input and cross-coupled pairs and the kickback imbalance
+between the input and reference sides fell on the threshold. In the channel the threshold ran
+8.5 to 21.5 mV at 3 sigma and 4 of 10 fast samples did not calibrate. Fix: a PMOS differential
+amplifier with output offset storage ahead of the latch, which also makes the kickback
+symmetric, because both latch gates now see the same coupling network. The spread is 0.45 mV
+(30 samples at tt).
+
+**Threshold of 19.8 mV with auto-zeroed single-ended stages.** The first amplifier was a pair of
+NMOS common-source stages, each closed as a diode during reset. The 15 mV reference step moved
+both inputs together, the gain of about 25 pulled both outputs toward ground, and the rise of
+the latch tail kicked the high-impedance outputs by 400 mV, which reversed decisions near the
+threshold. Fix: a differential pair with a tail current, coupled to the latch through 100 fF.
+
+**Spread of 1.5 mV with the latch gates reset to vcm.** The latch pair ran in strong inversion at
+0.4 V, and the amplifier's gain was only 8.5 with 0.3 V across its loads. Fix: 0.45 V across the
+loads (gain about 12), the latch gates reset to the amplifier's bias voltage, which keeps the
+latch pair near weak inversion, and a latch pair of 4 um2 each.
+
+**Threshold of 18.8 mV at the slow corner.** The latch gates were reset through single PMOS
+switches to the bias voltage, about 0.53 V at slow, where such a switch barely conducts, so the
+reset did not finish. Fix: transmission gates.
+
+**vcm lifted by about 50 mV after calibration.** cmp_rst stayed high after done, so the 401 fF
+input capacitor joined out to vcm, and a 50 fC pulse moved vcm, the reference of every shaper
+stage, for about 50 ns. Fix: a sleep state, with cmp_rst and cmp_clk both high after done, in
+which both input gates are grounded and the amplifier's bias is off.
+
+**The vcal pin reached the input after calibration.** The plate stayed on vcal after done, so
+every mV on the pin put 0.02 fC (125 e-) on the input. Fix: inj stays high after done and the
+plate stays on vss.
+
 **Injection plate slow at vcal = 0.5 V.** A 4 um PMOS is barely on there (14.6 ns at slow). Fix:
 16 um, which settles in 4.9 ns.
 
@@ -88,6 +120,15 @@ uses a reduction XOR compared with 1'bx.
 
 **Protocol check failed at code 31.** The testbench timed the hold from a code change, and there
 is none when the trial code equals the recovery code. Fix: the testbench checks edge numbers.
+
+**The first plate return without full-scale code.** When the charge without a decision was added
+ahead of the first trial, its plate return left the code at 16, and the testbench's check on the
+falling inj fired on every calibration. Fix: that return applies code 31 like every other.
+
+**A ramp read a threshold that no trial sees.** The comparator bench once clocked the latch every
+20 ns on a slow ramp. Each decision kicked the amplifier's outputs, which had not recovered by the
+next clock, whereas the calibration clocks once a trial. Fix: the threshold is bisected over single
+trials timed as in the calibration.
 
 ## Channel
 
@@ -128,6 +169,16 @@ slow, because a constant-gm current times the same resistor goes as 1/R. A large
 fit either: with the folding source's 0.28 V overdrive the fold node sits near 0.78 V at 1.08 V,
 so the output cannot rise far above 0.68 V. The input stage needs a lower Vgs or less headroom in
 the folding stack before the slow corner can close.
+
+The calibration at slow was closed in the controller. The confirming trial re-tested the
+smallest passing code, which passes by less than one code by construction, and the first trial
+followed 2.5 us at full scale while every later one followed the plate's opposite charge, so a
+difference of a few mV in history flipped it. Fix: every trial now follows the same history (a
+charge without a decision precedes the first trial, and the code rests on the first trial's code
+during reset, because the If mirror filters remember the code for about 1 us), and the sixth
+trial tests one code above the result and moves the result up when it fails instead of raising
+fail. The slow corner calibrates to code 15 with tau_f 100 ns. The operating point described
+above still holds at slow.
 
 **The enc bench read nonsense on a moving operating point.** While the channel oscillated, .noise
 ran about a point that was no steady state, and the device terms added up to about 1000 times the
