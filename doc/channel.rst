@@ -186,8 +186,8 @@ The controller searches for the smallest code whose output has fallen below the 
 threshold one clock period after a 20 fC charge. Every trial follows the same history: the
 previous charge, the opposite charge of the returning plate, three cycles at full scale (Mf is
 off for the opposite polarity, so only If restores the output) and five cycles at the trial code.
-A charge without a decision precedes the first trial for this reason, and the code rests on the
-first trial's code during reset, because the If mirror filters remember the code for about 1 us.
+A charge without a decision precedes the first trial for this reason, and it decays at the first
+trial's code (16), which the code holds during reset.
 
 .. list-table::
    :header-rows: 1

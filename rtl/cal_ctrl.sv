@@ -59,8 +59,8 @@ module cal_ctrl #(
       fail       <= 1'b0;
     end else if (!active && !done) begin
       // a charge without a decision comes first, so that the first trial follows the same
-      // injection, opposite charge and recovery as every later one; the code rests on the first
-      // trial's during reset because the if mirror filters hold a memory of about 1 us
+      // injection, opposite charge and recovery as every later one; it decays at the first
+      // trial's code, as later charges decay at the code of their own trial
       active     <= 1'b1;
       phase      <= CLOCK_PHASE;
       trial      <= 3'd0;

@@ -174,8 +174,7 @@ The calibration at slow was closed in the controller. The confirming trial re-te
 smallest passing code, which passes by less than one code by construction, and the first trial
 followed 2.5 us at full scale while every later one followed the plate's opposite charge, so a
 difference of a few mV in history flipped it. Fix: every trial now follows the same history (a
-charge without a decision precedes the first trial, and the code rests on the first trial's code
-during reset, because the If mirror filters remember the code for about 1 us), and the sixth
+charge without a decision precedes the first trial), and the sixth
 trial tests one code above the result and moves the result up when it fails instead of raising
 fail. The slow corner calibrates to code 15 with tau_f 100 ns. The operating point described
 above still holds at slow.
