@@ -29,8 +29,14 @@ Xch in sh_out clk rst_n vcal done fail code4 code3 code2 code1 code0 vdd 0 chann
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) i(vsupply) v(clk) v(rst_n) v(done) v(fail) v(code4) v(code3) v(code2) v(code1) v(code0) v(xch.out) v(sh_out) v(test_source)
-tran 0.5n 12.1u
-wrdata channel.dat v(vdd) i(vsupply) v(clk) v(rst_n) v(done) v(fail) v(code4) v(code3) v(code2) v(code1) v(code0) v(xch.out) v(sh_out) v(test_source)
+save v(vdd) i(vsupply) v(clk) v(rst_n) v(done) v(fail) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(xch.out) v(sh_out) v(test_source) v(xch.inj) v(xch.cmp_rst) v(xch.xfront.vcm) v(xch.xfront.xinj.plate)
+tran 0.5n 12.65u
+wrdata channel.dat v(vdd) i(vsupply) v(clk) v(rst_n) v(done) v(fail) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(xch.out) v(sh_out) v(test_source) v(xch.inj) v(xch.cmp_rst) v(xch.xfront.vcm) v(xch.xfront.xinj.plate)
+
+* the calibration charge is counted with the injection capacitor of this corner
+let injection_capacitance = @c.xch.xfront.xinj.xcinj.c1[capacitance]
+print injection_capacitance > injection.txt
 .endc
 .end

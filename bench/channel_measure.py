@@ -11,7 +11,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import (MeasureError, decay_time_constant, edges_between, first_rise,
+from measure import (MeasureError, crossings, decay_time_constant, edges_between, first_rise,
                      logic_level, mean_between, pulse, read_wrdata, steps, value_at)
 
 CLOCK_PERIOD = 100e-9
@@ -19,17 +19,60 @@ TEST_CAPACITANCE = 100e-15
 CODE_RANGE = (4, 27)
 TAU_F_WINDOW = (50e-9, 250e-9)
 RETURN_DELAY = 300e-9
+RETURN_END = 1e-6
 BASELINE_WINDOW = 100e-9
+STEP_WINDOW = 40e-9
 CODE_BITS = ["v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
 VECTORS = ["v(vdd)", "i(vsupply)", "v(clk)", "v(rst_n)", "v(done)", "v(fail)", *CODE_BITS,
-           "v(xch.out)", "v(sh_out)", "v(test_source)"]
+           "v(xch.out)", "v(sh_out)", "v(test_source)", "v(xch.inj)", "v(xch.cmp_rst)",
+           "v(xch.xfront.vcm)", "v(xch.xfront.xinj.plate)"]
 
 
 class CalibrationError(MeasureError):
     pass
 
 
-def measure(time, vectors):
+def read_injection_capacitance(path):
+    """The injection capacitor of the run, from the deck's 'injection_capacitance = C' line."""
+    try:
+        with open(path) as handle:
+            words = handle.read().split("=")
+        value = float(words[1]) if len(words) == 2 and "injection_capacitance" in words[0] else None
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if value is None or not 1e-15 < value < 1e-12:
+        raise MeasureError(f"{path}: no injection capacitance in it")
+    return value
+
+
+def calibration_step(time, vectors, release, supply, capacitance):
+    """Output step per coulomb of the first calibration charge.
+
+    The charge is the injection capacitor times the plate's fall; the step is the largest rise of
+    the output within a clock period over its level just before the charge.
+    """
+    inject = first_rise(time, vectors["v(xch.inj)"], supply, after=release)
+    before = (inject - STEP_WINDOW, inject - 5e-9)
+    plate = vectors["v(xch.xfront.xinj.plate)"]
+    swing = mean_between(time, plate, *before) - value_at(time, plate, inject + STEP_WINDOW)
+    if swing <= 0:
+        raise MeasureError("the injection plate did not fall at the first calibration charge")
+    out = vectors["v(xch.out)"]
+    level = mean_between(time, out, *before)
+    window = (time >= inject) & (time <= inject + CLOCK_PERIOD)
+    return (float(np.max(out[window])) - level) / (capacitance * swing)
+
+
+def trial_baselines(time, vectors, release, done_time, supply, settled):
+    """Deviations of the output at each comparator reset release during the calibration."""
+    falls = crossings(time, vectors["v(xch.cmp_rst)"], 0.5 * supply, rising=False)
+    falls = falls[(falls > release) & (falls < done_time)]
+    if len(falls) == 0:
+        raise MeasureError("the comparator reset never falls during the calibration")
+    return [value_at(time, vectors["v(xch.out)"], at) - settled for at in falls]
+
+
+def measure(time, vectors, injection_capacitance):
     supply = float(np.median(vectors["v(vdd)"][time > time[-1] / 2]))
 
     # calibration
@@ -69,13 +112,30 @@ def measure(time, vectors):
     if problems:
         raise CalibrationError("calibration failed: " + ", ".join(problems))
 
+    # calibration history
+    _, small_height, _ = pulse(time, vectors["v(xch.out)"], small_time,
+                               small_time + CLOCK_PERIOD, BASELINE_WINDOW)
+    if small_height <= 0:
+        raise MeasureError("the 1 fC charge gives no positive output step")
+    small_per_coulomb = small_height / (-small_step * TEST_CAPACITANCE)
+    step_ratio = calibration_step(time, vectors, release, supply,
+                                  injection_capacitance) / small_per_coulomb
+    settled = mean_between(time, vectors["v(xch.out)"], small_time - BASELINE_WINDOW, small_time)
+    trial_shift = max(abs(value) for value in trial_baselines(time, vectors, release, done_time,
+                                                              supply, settled))
+
     # 10 fC pulse
     charge = -large_step * TEST_CAPACITANCE
     baseline, height, peak_time = pulse(time, vectors["v(sh_out)"], large_time,
                                         large_time + RETURN_DELAY, BASELINE_WINDOW)
     if height <= 0:
         raise MeasureError("the shaped pulse is not positive-going")
-    remainder = value_at(time, vectors["v(sh_out)"], large_time + RETURN_DELAY) - baseline
+    if large_time + RETURN_END > time[-1]:
+        raise MeasureError("the record ends before the return window does")
+    tail = (time >= large_time + RETURN_DELAY) & (time <= large_time + RETURN_END)
+    remainder = float(np.max(np.abs(vectors["v(sh_out)"][tail] - baseline)))
+    vcm_base, vcm_excursion, _ = pulse(time, vectors["v(xch.xfront.vcm)"], large_time,
+                                       large_time + RETURN_DELAY, BASELINE_WINDOW)
 
     # supply power after calibration, before the first test pulse
     window = (small_time - 5 * BASELINE_WINDOW, small_time - BASELINE_WINDOW)
@@ -84,19 +144,27 @@ def measure(time, vectors):
     return {
         "peaking_ns": (peak_time - large_time) * 1e9,
         "gain_mv_fc": height * 1e3 / (charge * 1e15),
-        "return_pct": 100 * abs(remainder) / abs(height),
+        "return_pct": 100 * remainder / abs(height),
         "cal_cycles": cycles,
         "cal_code": code,
         "tau_f_ns": tau_f * 1e9,
         "power_mw": current * supply * 1e3,
+        "cal_step_ratio": step_ratio,
+        "trial_baseline_mv": trial_shift * 1e3,
+        "vcm_excursion_mv": abs(vcm_excursion) * 1e3,
     }
+
+
+def measure_folder(folder):
+    time, vectors = read_wrdata(os.path.join(folder, "channel.dat"), VECTORS)
+    capacitance = read_injection_capacitance(os.path.join(folder, "injection.txt"))
+    return measure(time, vectors, capacitance)
 
 
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        time, vectors = read_wrdata(os.path.join(folder, "channel.dat"), VECTORS)
-        figures = measure(time, vectors)
+        figures = measure_folder(folder)
     except MeasureError as error:
         print(f"channel_measure: {error}", file=sys.stderr)
         return 1

@@ -41,8 +41,7 @@ def calibrate(env, folder):
     path = harness.write_deck(folder, "channel", "channel calibration for the enc bench",
                               harness.includes(env) + [harness.controller(folder)] + body)
     loopgain.run_ngspice(path, folder)
-    time, vectors = read_wrdata(os.path.join(folder, "channel.dat"), channel_measure.VECTORS)
-    return channel_measure.measure(time, vectors)
+    return channel_measure.measure_folder(folder)
 
 
 def noise_deck(env, folder, code):

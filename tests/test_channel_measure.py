@@ -23,8 +23,15 @@ def crrc2(time, at, peak, tau):
     return peak * (x * x / 2 * np.exp(-x)) / (2 * math.exp(-2))
 
 
-def record(code=9, fail=0, done_at=8.66e-6, tau_f=120e-9, peak=0.15, tail=0.0):
-    time = np.arange(0, 11.7e-6, 0.5e-9)
+TRIALS = [3.5e-6 + index * 1e-6 for index in range(6)]
+CAL_CHARGE = 20e-15
+INJECTION_CAPACITANCE = 20e-15
+CF = 150e-15
+
+
+def record(code=9, fail=0, done_at=8.66e-6, tau_f=120e-9, peak=0.15, tail=0.0, tail_from=150e-9,
+           step_ratio=1.0, trial_offset=0.0, vcm_bump=0.0):
+    time = np.arange(0, 12.3e-6, 0.5e-9)
     vectors = {"v(vdd)": np.full_like(time, SUPPLY), "i(vsupply)": np.full_like(time, -1.1e-3)}
     vectors["v(clk)"] = np.where(((time - 50e-9) % 100e-9) < 50e-9, SUPPLY, 0.0)
     vectors["v(clk)"][time < 50e-9] = 0.0
@@ -39,12 +46,32 @@ def record(code=9, fail=0, done_at=8.66e-6, tau_f=120e-9, peak=0.15, tail=0.0):
     out = np.full_like(time, 0.55)
     for at, charge in ((9.4e-6, 1e-15), (10.3e-6, -1e-15), (11.2e-6, 10e-15)):
         x = np.clip(time - at, 0, None)
-        out += np.where(time > at, charge / 150e-15 * np.exp(-x / tau_f), 0)
+        out += np.where(time > at, charge / CF * np.exp(-x / tau_f), 0)
+
+    # calibration trials: reset released 50 ns ahead of each charge
+    inject = np.zeros_like(time)
+    reset = np.full_like(time, SUPPLY)
+    for at in TRIALS:
+        inject += ramp(time, at, 0, SUPPLY) - ramp(time, at + 200e-9, 0, SUPPLY)
+        reset -= ramp(time, at - 50e-9, 0, SUPPLY) - ramp(time, at + 150e-9, 0, SUPPLY)
+        x = np.clip(time - at, 0, None)
+        out += np.where(time > at, step_ratio * CAL_CHARGE / CF * np.exp(-x / 20e-9), 0)
+    third = (time > TRIALS[2] - 100e-9) & (time < TRIALS[2])
+    out[third] += trial_offset
+    vectors["v(xch.inj)"] = inject
+    vectors["v(xch.cmp_rst)"] = reset
+    vectors["v(xch.xfront.xinj.plate)"] = 1.0 - inject / SUPPLY
     vectors["v(xch.out)"] = out
+
     shaped = np.full_like(time, 0.4) + crrc2(time, 11.2e-6, peak, 12.5e-9)
-    shaped += np.where(time > 11.2e-6 + 150e-9, tail * peak, 0)
+    shaped += np.where((time > 11.2e-6 + tail_from) & (time < 11.2e-6 + tail_from + 50e-9), tail * peak, 0)
     vectors["v(sh_out)"] = shaped
+    vectors["v(xch.xfront.vcm)"] = 0.4 + vcm_bump * np.exp(-((time - 11.23e-6) / 10e-9) ** 2)
     return time, vectors
+
+
+def measured(**kwargs):
+    return channel_measure.measure(*record(**kwargs), INJECTION_CAPACITANCE)
 
 
 def write(path, time, vectors, names=None):
@@ -56,7 +83,7 @@ def write(path, time, vectors, names=None):
 
 
 def test_known_channel_figures():
-    figures = channel_measure.measure(*record())
+    figures = measured()
     assert figures["cal_code"] == 9
     assert figures["cal_cycles"] == 57
     assert figures["tau_f_ns"] == pytest.approx(120, rel=0.02)
@@ -68,7 +95,7 @@ def test_known_channel_figures():
 
 @pytest.mark.parametrize("tail", [0.03, -0.03])
 def test_return_is_a_magnitude_of_either_sign(tail):
-    figures = channel_measure.measure(*record(tail=tail))
+    figures = measured(tail=tail, tail_from=350e-9)
     assert figures["return_pct"] == pytest.approx(3, abs=0.3)
 
 
@@ -82,17 +109,18 @@ def test_return_is_a_magnitude_of_either_sign(tail):
 ])
 def test_failed_calibration_prints_nothing(kwargs, says):
     with pytest.raises(MeasureError, match=says):
-        channel_measure.measure(*record(**kwargs))
+        measured(**kwargs)
 
 
 def test_negative_pulse_is_refused():
     with pytest.raises(MeasureError, match="positive"):
-        channel_measure.measure(*record(peak=-0.15))
+        measured(peak=-0.15)
 
 
 def test_main_prints_figures_and_fails_on_garbage(tmp_path, capsys):
     time, vectors = record()
     write(tmp_path / "channel.dat", time, vectors)
+    (tmp_path / "injection.txt").write_text("injection_capacitance = 2.000000e-14\n")
     assert channel_measure.main(["x", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
     assert "cal_code = 9" in printed
@@ -105,6 +133,67 @@ def test_main_prints_figures_and_fails_on_garbage(tmp_path, capsys):
     assert channel_measure.main(["x", str(garbled)]) == 1
     assert channel_measure.main(["x", str(tmp_path / "absent")]) == 1
     assert "gain_mv_fc" not in capsys.readouterr().out
+
+
+def test_return_is_the_worst_from_300_ns_to_1_us():
+    # a tail that crosses zero at 300 ns reads its largest deviation after it
+    time, vectors = record()
+    late = (time > 11.2e-6 + 250e-9) & (time < 11.2e-6 + 900e-9)
+    swing = 0.02 * 0.15 * np.sin(2 * math.pi * (time[late] - 11.5e-6) / 600e-9)
+    vectors["v(sh_out)"][late] += swing
+    figures = channel_measure.measure(time, vectors, INJECTION_CAPACITANCE)
+    assert figures["return_pct"] == pytest.approx(2, rel=0.05)
+    # nothing counts before 300 ns or after 1 us
+    assert measured(tail=0.05, tail_from=200e-9)["return_pct"] < 0.1
+    assert measured(tail=0.05, tail_from=1.05e-6)["return_pct"] < 0.1
+
+
+@pytest.mark.parametrize("ratio", [1.0, 0.5])
+def test_calibration_step_ratio(ratio):
+    assert measured(step_ratio=ratio)["cal_step_ratio"] == pytest.approx(ratio, rel=0.02)
+
+
+def test_calibration_step_counts_the_injection_capacitor():
+    figures = channel_measure.measure(*record(), 2 * INJECTION_CAPACITANCE)
+    assert figures["cal_step_ratio"] == pytest.approx(0.5, rel=0.02)
+
+
+@pytest.mark.parametrize("offset", [3e-3, -3e-3])
+def test_trial_baseline_is_the_worst_of_either_sign(offset):
+    assert measured(trial_offset=offset)["trial_baseline_mv"] == pytest.approx(3, abs=0.05)
+    assert measured()["trial_baseline_mv"] < 0.05
+
+
+def test_trial_baseline_picks_the_worst_trial_in_either_order():
+    time, vectors = record()
+    out = vectors["v(xch.out)"]
+    for index, offset in ((1, 1e-3), (4, 2e-3)):
+        out[(time > TRIALS[index] - 100e-9) & (time < TRIALS[index])] += offset
+    assert channel_measure.measure(time, vectors, INJECTION_CAPACITANCE)["trial_baseline_mv"] == \
+        pytest.approx(2, abs=0.05)
+    time, vectors = record()
+    out = vectors["v(xch.out)"]
+    for index, offset in ((1, 2e-3), (4, 1e-3)):
+        out[(time > TRIALS[index] - 100e-9) & (time < TRIALS[index])] += offset
+    assert channel_measure.measure(time, vectors, INJECTION_CAPACITANCE)["trial_baseline_mv"] == \
+        pytest.approx(2, abs=0.05)
+
+
+@pytest.mark.parametrize("bump", [5e-3, -5e-3])
+def test_vcm_excursion(bump):
+    assert measured(vcm_bump=bump)["vcm_excursion_mv"] == pytest.approx(5, rel=0.02)
+
+
+def test_injection_capacitance_file(tmp_path):
+    path = tmp_path / "injection.txt"
+    path.write_text("injection_capacitance = 2.196000e-14\n")
+    assert channel_measure.read_injection_capacitance(path) == pytest.approx(21.96e-15)
+    for text in ("injection_capacitance = abc\n", "other = 2e-14\n", "injection_capacitance = 2\n"):
+        path.write_text(text)
+        with pytest.raises(MeasureError):
+            channel_measure.read_injection_capacitance(path)
+    with pytest.raises(MeasureError):
+        channel_measure.read_injection_capacitance(tmp_path / "absent.txt")
 
 
 def test_missing_vector_fails(tmp_path):
