@@ -20,7 +20,9 @@ build/rtl/cal_ctrl.vvp: rtl/cal_ctrl.sv
 	iverilog -g2012 -o $@ $<
 
 tables:
-	$(PYTHON) model/gmid_table.py
+	$(PYTHON) model/gmid_table.py --device nmos
+	$(PYTHON) model/gmid_table.py --device pmos
+	$(PYTHON) model/delay_table.py
 
 sizing:
 	$(PYTHON) model/input_sizing.py
