@@ -3,7 +3,7 @@ CONFIG := signoff/channel.toml
 CORNER ?= tt
 BENCH ?= channel
 
-.PHONY: all channel rtl bench tables sizing plots unit signoff pending test clean
+.PHONY: all channel rtl bench tables sizing plots unit signoff pending test clean crossings
 
 all: channel
 
@@ -18,6 +18,11 @@ rtl: build/rtl/cal_ctrl.vvp
 build/rtl/cal_ctrl.vvp: rtl/cal_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# outside CI: each block's shortest bench at the crossings of the specification's ranges
+CROSSINGS := slow_cold_high,fast_hot_low,ss_bcs,ff_wcs
+crossings: rtl
+	signoff sim bench/crossings.toml channel loop shaper_loop startup --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 tables:
 	$(PYTHON) model/gmid_table.py --device nmos

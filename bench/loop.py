@@ -1,7 +1,8 @@
 """Phase margin of the preamplifier loop with its real loads, by double injection.
 
-The input device's gate lead is broken on a copy of the netlist. The front end is held at code 7
-with the comparator in reset, and the detector capacitance comes from the row (cdet).
+The input device's gate leads (every finger, on an extracted core) are broken on a copy of the
+netlist. The front end is held at code 7 with the comparator in reset, and the detector
+capacitance comes from the row (cdet).
 """
 
 import math
@@ -14,7 +15,7 @@ import loopgain
 from measure import MeasureError
 
 CODE = 7
-BREAK = ("preamp_core", "xmin", "in")
+BREAK = ("preamp_core", "in", "sg13_lv_nmos")
 PATH = "xfront.xpre.xcore"
 
 
@@ -26,13 +27,13 @@ def main():
             raise MeasureError("SIGNOFF_CDET is missing or negative")
         folder = env["SIGNOFF_DIR"]
         with open(env["SIGNOFF_NETLIST"]) as handle:
-            netlist = loopgain.break_lead(handle.read(), *BREAK)
+            netlist = loopgain.break_gates(handle.read(), *BREAK)
         broken = os.path.join(folder, "cells_broken.spice")
         with open(broken, "w") as handle:
             handle.write(netlist)
         load = [f"Cdet in 0 {detector:g}"] if detector > 0 else []
         body = (harness.includes(env, broken) + harness.static_front(CODE, load)
-                + loopgain.control_lines(PATH, BREAK[2], "loop", port="in",
+                + loopgain.control_lines(PATH, BREAK[1], "loop", port="in",
                                                  after_op=harness.OPERATING_POINT))
         deck = harness.write_deck(folder, "loop", "preamplifier loop gain", body)
         loopgain.run_ngspice(deck, folder)

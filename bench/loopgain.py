@@ -28,17 +28,17 @@ def _logical_lines(text):
     return lines
 
 
-def break_lead(netlist, subckt, instance, node):
-    """Netlist text in which instance (inside subckt) reaches node through the probes.
+def _break(netlist, subckt, node, select):
+    """Netlist text in which the terminals that select picks reach node through the probes.
 
-    The instance's terminal moves to node_probe; vprobe runs from node_probe (+) to node (-),
-    and iprobe drives node. Exactly one terminal of the instance must be on node.
+    select(words) gives the index of the word to move for a device line of subckt, or None. The
+    terminal moves to node_probe; vprobe runs from node_probe (+) to node (-), and iprobe drives
+    node. Returns the text and the count of moved terminals.
     """
-    lines = _logical_lines(netlist)
     inside = False
     found = 0
     result = []
-    for line in lines:
+    for line in _logical_lines(netlist):
         words = line.split()
         lowered = [word.lower() for word in words]
         if lowered[:2] == [".subckt", subckt.lower()]:
@@ -47,18 +47,50 @@ def break_lead(netlist, subckt, instance, node):
             result.append(f"{PROBE_VOLTAGE} {node}_probe {node} dc 0 ac 1")
             result.append(f"{PROBE_CURRENT} 0 {node} dc 0 ac 0")
             inside = False
-        elif inside and lowered and lowered[0] == instance.lower():
-            last = next((index for index, word in enumerate(words) if "=" in word), len(words))
-            terminals = [index for index in range(1, last - 1) if lowered[index] == node.lower()]
-            if len(terminals) != 1:
-                raise MeasureError(f"{instance} has {len(terminals)} terminals on {node}")
-            words[terminals[0]] = f"{node}_probe"
-            line = " ".join(words)
-            found += 1
+        elif inside and lowered and not lowered[0].startswith(("*", ".")):
+            index = select(words)
+            if index is not None:
+                words[index] = f"{node}_probe"
+                line = " ".join(words)
+                found += 1
         result.append(line)
+    return "\n".join(result) + "\n", found
+
+
+def break_lead(netlist, subckt, instance, node):
+    """The lead of one instance (inside subckt) on node, through the probes.
+
+    Exactly one terminal of the instance must be on node.
+    """
+    def select(words):
+        if words[0].lower() != instance.lower():
+            return None
+        last = next((index for index, word in enumerate(words) if "=" in word), len(words))
+        terminals = [index for index in range(1, last - 1) if words[index].lower() == node.lower()]
+        if len(terminals) != 1:
+            raise MeasureError(f"{instance} has {len(terminals)} terminals on {node}")
+        return terminals[0]
+
+    text, found = _break(netlist, subckt, node, select)
     if found != 1:
         raise MeasureError(f"instance {instance} found {found} times in subckt {subckt}")
-    return "\n".join(result) + "\n"
+    return text
+
+
+def break_gates(netlist, subckt, node, model):
+    """The gate leads on node of every MOS instance of model inside subckt, through the probes.
+
+    An extracted netlist splits a device into its fingers, so all of them move together.
+    """
+    def select(words):
+        if len(words) > 5 and words[5].lower() == model.lower() and words[2].lower() == node.lower():
+            return 2
+        return None
+
+    text, found = _break(netlist, subckt, node, select)
+    if found == 0:
+        raise MeasureError(f"no {model} gate on {node} in subckt {subckt}")
+    return text
 
 
 def control_lines(path, node, prefix, start=1e3, stop=20e9, points=40, port=None, after_op=()):

@@ -107,3 +107,29 @@ def test_break_lead_needs_exactly_one_terminal():
         loopgain.break_lead(NETLIST, "loop", "xmissing", "x")
     with pytest.raises(MeasureError, match="0 terminals"):
         loopgain.break_lead(NETLIST, "loop", "xstage", "o3")
+
+
+CORE = """.subckt core in out vss
+X0 d1 in vss vss sg13_lv_nmos w=5u l=0.13u
+X1 vss in d1 vss sg13_lv_nmos w=5u l=0.13u
+X2 in sink vss vss sg13_lv_nmos w=0.2u l=20u
+X3 out in d1 vss sg13_lv_pmos w=5u l=0.13u
+C4 in vss 1f
+.ends
+"""
+
+
+def test_break_gates_moves_every_finger_and_nothing_else():
+    broken = loopgain.break_gates(CORE, "core", "in", "sg13_lv_nmos")
+    lines = broken.splitlines()
+    assert "X0 d1 in_probe vss vss sg13_lv_nmos w=5u l=0.13u" in lines
+    assert "X1 vss in_probe d1 vss sg13_lv_nmos w=5u l=0.13u" in lines
+    assert "X2 in sink vss vss sg13_lv_nmos w=0.2u l=20u" in lines
+    assert "X3 out in d1 vss sg13_lv_pmos w=5u l=0.13u" in lines
+    assert "C4 in vss 1f" in lines
+    assert "vprobe in_probe in dc 0 ac 1" in lines
+
+
+def test_break_gates_needs_a_gate():
+    with pytest.raises(MeasureError, match="no sg13_lv_nmos gate"):
+        loopgain.break_gates(CORE, "core", "out", "sg13_lv_nmos")
