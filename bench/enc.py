@@ -24,13 +24,16 @@ TEST_CAPACITANCE = 100e-15
 STEP_TIME = 200e-9
 NOISE_SWEEP = "dec 30 1e3 5e9"
 
-# device groups, by the instance path under the front end
+# device groups, by the instance path under the front end; the core's devices are grouped by
+# their gate net instead, because an extracted core renames them
 GROUPS = [
     ("input", r"^xpre\.xcore\.xmin$"),
     ("folding", r"^xpre\.xcore\.xmfold$"),
-    ("feedback", r"^xpre\.(xcore\.(xmf|xmr|xmz\d+|xsin|xsr|xsz\d+)|xbias\.(xmifb|xmfi|xmbfi|xrfilt|xmfr|xmbfr|xmsr|xmbsr))\b"),
+    ("feedback", r"^xpre\.xbias\.(xmifb|xmfi|xmbfi|xrfilt|xmfr|xmbfr|xmsr|xmbsr)\b"),
     ("shaper", r"^xsh\."),
 ]
+CORE = ("preamp_core", "xpre.xcore")
+CORE_GATES = {"in": "input", "bpfilt": "folding", "gate": "feedback", "ifsink": "feedback"}
 
 
 def calibrate(env, folder):
@@ -126,23 +129,44 @@ def device_path(name):
     return ".".join(part for part in below if part.startswith("x"))
 
 
-def group_terms(terms):
+def core_groups(netlist):
+    """Group of each MOS device of the core, by instance path, from the gate net in its netlist."""
+    subckt, prefix = CORE
+    groups = {}
+    inside = False
+    for line in loopgain.logical_lines(netlist):
+        words = line.lower().split()
+        if words[:2] == [".subckt", subckt]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and len(words) > 5 and words[0].startswith("x") and "sg13_lv_" in words[5]:
+            groups[f"{prefix}.{words[0]}"] = CORE_GATES.get(words[2], "other")
+    if not groups:
+        raise MeasureError(f"no MOS device of {subckt} in the netlist")
+    return groups
+
+
+def group_terms(terms, core=None):
     """Quadrature sums of the device noise by group; devices outside the front end are 'bench'."""
+    core = core or {}
     squares = {name: 0.0 for name, _ in GROUPS}
     squares.update(other=0.0, bench=0.0)
     for device, square in generators(terms).items():
         path = device_path(device)
         if path is None:
             group = "bench"
+        elif path in core:
+            group = core[path]
         else:
             group = next((group for group, expression in GROUPS if re.search(expression, path)), "other")
         squares[group] += square
     return {name: math.sqrt(value) for name, value in squares.items()}
 
 
-def enc_figures(total, terms, volts_per_coulomb):
+def enc_figures(total, terms, volts_per_coulomb, core=None):
     """ENC of the front end and of each device group, in electrons."""
-    groups = group_terms(terms)
+    groups = group_terms(terms, core)
     summed = math.sqrt(sum(value ** 2 for value in groups.values()))
     if not 0.95 < summed / total < 1.05:
         raise MeasureError(f"the generators add up to {summed / total:.3f} of the total")
@@ -169,7 +193,9 @@ def main():
         _, height, _ = pulse(time, vectors["v(sh_out)"], STEP_TIME, STEP_TIME + 300e-9, 100e-9)
         if height <= 0:
             raise MeasureError("the 1 fC step gives no positive pulse")
-        figures = enc_figures(total, terms, height / (TEST_STEP * TEST_CAPACITANCE))
+        with open(env["SIGNOFF_NETLIST"]) as handle:
+            core = core_groups(handle.read())
+        figures = enc_figures(total, terms, height / (TEST_STEP * TEST_CAPACITANCE), core)
     except MeasureError as error:
         return harness.fail(error)
     figures["cal_code"] = code

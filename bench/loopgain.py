@@ -18,7 +18,7 @@ PROBE_VOLTAGE = "vprobe"
 PROBE_CURRENT = "iprobe"
 
 
-def _logical_lines(text):
+def logical_lines(text):
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
@@ -38,7 +38,7 @@ def _break(netlist, subckt, node, select):
     inside = False
     found = 0
     result = []
-    for line in _logical_lines(netlist):
+    for line in logical_lines(netlist):
         words = line.split()
         lowered = [word.lower() for word in words]
         if lowered[:2] == [".subckt", subckt.lower()]:

@@ -28,9 +28,44 @@ def test_devices_add_their_generators_and_ignore_their_own_entry():
     assert len(squares) == 8
 
 
+CORE_NETLIST = """* core
+.subckt preamp_core in out pz gate rdrain vref bpfilt vbcfilt vbpcfilt vbncfilt sinkgate ifsink vdd vss
+xmin d1 in vss vss sg13_lv_nmos w=450u l=0.13u ng=90
+xmfold fold bpfilt vdd vdd sg13_lv_pmos w=3u l=0.5u m=44
+xmz3 pz gate out out sg13_lv_pmos w=8u l=2u
+xsin in ifsink vss vss sg13_lv_nmos w=0.2u l=20u
+xmic fold vbcfilt d1 vss sg13_lv_nmos w=200u
++ l=0.13u ng=40
+xcf out in cap_cmim w=9.95u l=9.95u
+.ends preamp_core
+.subckt other in
+xmin d1 ifsink vss vss sg13_lv_nmos w=1u l=1u
+.ends other
+"""
+
+
+def core():
+    return enc.core_groups(CORE_NETLIST)
+
+
+def test_core_devices_are_grouped_by_gate_net():
+    assert core() == {"xpre.xcore.xmin": "input", "xpre.xcore.xmfold": "folding",
+                      "xpre.xcore.xmz3": "feedback", "xpre.xcore.xsin": "feedback",
+                      "xpre.xcore.xmic": "other"}
+    extracted = CORE_NETLIST.replace("xmin d1 in", "X0 d1 in").replace("xmz3 pz gate", "X7 out gate")
+    groups = enc.core_groups(extracted)
+    assert groups["xpre.xcore.x0"] == "input"
+    assert groups["xpre.xcore.x7"] == "feedback"
+
+
+def test_a_netlist_without_the_core_fails():
+    with pytest.raises(MeasureError, match="no MOS device"):
+        enc.core_groups(".subckt other in\nxmin d1 in vss vss sg13_lv_nmos w=1u l=1u\n.ends\n")
+
+
 def test_groups_by_instance_path():
     _, terms = read()
-    groups = enc.group_terms(terms)
+    groups = enc.group_terms(terms, core())
     assert groups["input"] == pytest.approx(math.sqrt(2.4e-4 ** 2 + 2 * 1.2e-4 ** 2))
     assert groups["folding"] == pytest.approx(1e-4)
     assert groups["feedback"] == pytest.approx(2e-4)
@@ -41,11 +76,11 @@ def test_groups_by_instance_path():
 
 def test_enc_in_electrons_scales_with_gain():
     total, terms = read()
-    figures = enc.enc_figures(total, terms, ONE_MICROVOLT)
+    figures = enc.enc_figures(total, terms, ONE_MICROVOLT, core())
     assert figures["enc_shaper_e"] == pytest.approx(300)
     assert figures["enc_feedback_e"] == pytest.approx(200)
     assert figures["enc_e"] == pytest.approx(500, rel=1e-3)
-    halved = enc.enc_figures(total, terms, 2 * ONE_MICROVOLT)
+    halved = enc.enc_figures(total, terms, 2 * ONE_MICROVOLT, core())
     assert halved["enc_e"] == pytest.approx(figures["enc_e"] / 2)
 
 
