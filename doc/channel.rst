@@ -162,21 +162,17 @@ sit at vdd, so a pulse on out meets a capacitor to ground and reaches neither vc
      - 15.4
      - 16.1
      - 15.2
-   * - threshold spread, one sigma (mV)
-     - 0.45 (30 samples)
-     - see below
-     - see below
    * - decision time, 5 mV overdrive (ns)
-     - 3.8
-     - 5.4
-     - 2.7
+     - 3.5
+     - 5.3
+     - 2.6
    * - supply current during calibration (uA)
      - 8.1
      - 5.6
      - 11.1
    * - supply current asleep (nA)
-     - 3.6
-     - 1.4
+     - 3.2
+     - 1.5
      - 45
 
 Calibration sequence

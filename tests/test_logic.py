@@ -49,3 +49,11 @@ def test_missing_tool_fails(monkeypatch, capsys):
     monkeypatch.setenv("PATH", str(CASES))
     assert logic.main() != 0
     assert "iverilog" in capsys.readouterr().err
+
+
+def test_random_misses_are_read_apart_from_failures():
+    text = "MISS seed 7919 threshold 4: done 1 fail 1 code 5\nfailures = 0\nrandom_misses = 3\n"
+    assert logic.parse_count(text, "random_misses") == 3
+    assert logic.parse_count(text, "failures") == 0
+    assert [name for _, names in logic.RUNS for name in names] == ["failures", "random_misses",
+                                                                   "reset_unknowns"]
