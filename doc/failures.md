@@ -104,11 +104,15 @@ reset did not finish. Fix: transmission gates.
 **vcm lifted by about 50 mV after calibration.** cmp_rst stayed high after done, so the 401 fF
 input capacitor joined out to vcm, and a 50 fC pulse moved vcm, the reference of every shaper
 stage, for about 50 ns. Fix: a sleep state, with cmp_rst and cmp_clk both high after done, in
-which both input gates are grounded and the amplifier's bias is off.
+which both input gates are grounded and the amplifier's bias is off. The channel bench still
+reads a vcm excursion of 5.3 mV at tt, 4.3 mV at slow and 11.9 mV at fast during the 10 fC
+charge. A static run at fast gave the same excursion (+3.5 and -12 mV) with the comparator's
+input disconnected from out, so that remainder does not come from the comparator.
 
 **The vcal pin reached the input after calibration.** The plate stayed on vcal after done, so
 every mV on the pin put 0.02 fC (125 e-) on the input. Fix: inj stays high after done and the
-plate stays on vss.
+plate stays on vss. The enc bench's transfer from vcal is now 1e-4 e-/mV at every corner, and
+a static run at fast with the plate on vcal gave 113 e-/mV.
 
 **Injection plate slow at vcal = 0.5 V.** A 4 um PMOS is barely on there (14.6 ns at slow). Fix:
 16 um, which settles in 4.9 ns.
