@@ -39,9 +39,9 @@ xgin gin sleep vss vss sg13_lv_nmos w=0.3u l=0.13u
 xgref gref sleep vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * amplifier with output offset storage
-* the gain of about 12 divides the latch offset; the amplifier's own offset is stored on cc
-* the latch gates rest on pbias, which keeps the latch pair near weak inversion where its offset
-* is lowest, and asleep at vdd, which keeps the latch off
+* the gain of about 12 divides the latch offset, and the amplifier's own offset is stored on the
+* coupling capacitors; the tail is twice the bias branch (5 ua) and the input pair runs in weak
+* inversion, where 0.45 v across the 180 kohm loads gives the most gain that fits at 1.08 v
 xamtail atail pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 xamin aoutn gin atail vdd sg13_lv_pmos w=8u l=0.5u ng=2
 xamref aoutp gref atail vdd sg13_lv_pmos w=8u l=0.5u ng=2
@@ -49,8 +49,11 @@ xamrn aoutn vss vss rppd w=0.5u l=43u b=7
 xamrp aoutp vss vss rppd w=0.5u l=43u b=7
 xccn aoutn lin cap_cmim w=8.2u l=8.2u
 xccp aoutp lref cap_cmim w=8.2u l=8.2u
-* pbias sits near mid-supply, where a single switch barely conducts at the slow corner, so the
-* latch gates are reset through transmission gates
+
+* latch gate reset
+* the latch gates rest on pbias, which keeps the latch pair near weak inversion where its offset
+* is lowest, and asleep at vdd, which keeps the latch off; pbias sits near mid-supply, where a
+* single switch barely conducts at the slow corner, so transmission gates are used
 xlrnp lin rstb pbias vdd sg13_lv_pmos w=1u l=0.13u
 xlrnn lin rst pbias vss sg13_lv_nmos w=1u l=0.13u
 xlrpp lref rstb pbias vdd sg13_lv_pmos w=1u l=0.13u
@@ -67,7 +70,8 @@ xclkp clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u
 xclkn clkb clk vss vss sg13_lv_nmos w=1u l=0.13u
 
 * strongarm latch with a pmos input pair
-* a rise of in pulls aoutn and lin down, so the lin side conducts more and outn rises
+* a rise of in pulls aoutn and lin down, so the lin side conducts more and outn rises; the pair
+* is 4 um2 a device for its offset, which the amplifier's gain then divides
 xtail tail clkb vdd vdd sg13_lv_pmos w=4u l=0.13u
 xinp dp lref tail vdd sg13_lv_pmos w=8u l=0.5u ng=4
 xinn dn lin tail vdd sg13_lv_pmos w=8u l=0.5u ng=4
