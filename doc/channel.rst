@@ -220,6 +220,27 @@ stays high and cmp_rst rises half a cycle later, which puts the comparator to sl
 of the last trial decays at the calibrated code long before the channel bench's first test charge
 at 9.8 us.
 
+.. list-table:: Calibration on the schematic, channel bench, 10 mismatch samples a corner
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Nominal code, tau_f
+     - Sample codes
+     - Sample tau_f (ns)
+   * - tt
+     - 8, 95.5 ns
+     - 7 to 11
+     - 85 to 92
+   * - slow
+     - 15, 99.8 ns
+     - 10 to 18
+     - 101 to 118
+   * - fast
+     - 5, 84.8 ns
+     - 5 to 6
+     - 73 to 83
+
 .. list-table:: Controller parameters
    :header-rows: 1
    :widths: 20 15 65
