@@ -175,6 +175,10 @@ sit at vdd, so a pulse on out meets a capacitor to ground and reaches neither vc
      - 1.5
      - 45
 
+Over mismatch samples the threshold spreads by 0.43 mV (one sigma, 30 samples) at tt, 0.49 mV
+at slow and 0.61 mV at fast (10 samples each), against the 0.7 mV that keeps the 3 sigma
+threshold within 15 +/- 2.1 mV.
+
 Calibration sequence
 --------------------
 
