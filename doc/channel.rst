@@ -260,7 +260,9 @@ at 9.8 us.
      - cycles at the trial code before the charge
 
 A trial lasts RECOVERY + SETTLE + 2 cycles. The doubled-wait run (``make doubled-wait``, outside
-CI) builds the controller with 6 and 10 and compares its code with the code as built.
+CI) builds the controller with 6 and 10 and compares its code with the code as built. Its record
+on the schematic gave codes 8 and 9 at tt, 15 and 14 at slow and 5 and 5 at fast, with fail low
+and done on edge 111 in the doubled runs.
 
 Benches
 -------
