@@ -107,7 +107,9 @@ stage, for about 50 ns. Fix: a sleep state, with cmp_rst and cmp_clk both high a
 which both input gates are grounded and the amplifier's bias is off. The channel bench still
 reads a vcm excursion of 5.3 mV at tt, 4.3 mV at slow and 11.9 mV at fast during the 10 fC
 charge. A static run at fast gave the same excursion (+3.5 and -12 mV) with the comparator's
-input disconnected from out, so that remainder does not come from the comparator.
+input disconnected from out, so that remainder does not come from the comparator. With the
+shaper's vcm pin moved to a separate source in the same static run, the excursion fell below
+0.1 mV, so it is the shaper's own coupling into vcm.
 
 **The vcal pin reached the input after calibration.** The plate stayed on vcal after done, so
 every mV on the pin put 0.02 fC (125 e-) on the input. Fix: inj stays high after done and the
