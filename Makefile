@@ -3,7 +3,7 @@ CONFIG := signoff/channel.toml
 CORNER ?= tt
 BENCH ?= channel
 
-.PHONY: all channel rtl bench tables sizing plots unit signoff pending test clean
+.PHONY: all channel rtl bench tables sizing plots unit signoff pending test clean layout rules extract layout-plot
 
 all: channel
 
@@ -32,8 +32,23 @@ plots:
 unit: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
+
+layout: build/layout/preamp_core.gds
+
+build/layout/preamp_core.gds: layout/preamp_core.py
+	$(PYTHON) layout/preamp_core.py $@
+
+rules: layout
+	$(PYTHON) layout/rules.py build/layout/preamp_core.gds preamp_core
+
+extract: layout
+	signoff extract signoff/preamp_core.toml preamp_core
+
+# needs doc/requirements.txt
+layout-plot: layout
+	$(PYTHON) doc/layout_plot.py build/layout/preamp_core.gds doc/preamp_core.png
 
 pending:
 	@echo "signoff/pending:"

@@ -7,15 +7,15 @@ import gdstk
 INPUT_FINGERS = 90
 INPUT_FINGER_WIDTH = 5.0
 INPUT_LENGTH = 0.13
-INPUT_ROWS = 3
+INPUT_ROWS = 1
 CASCODE_FINGERS = 40
 CASCODE_FINGER_WIDTH = 5.0
 CASCODE_LENGTH = 0.13
-CASCODE_ROWS = 2
+CASCODE_ROWS = 1
 FOLD_FINGERS = 44
 FOLD_FINGER_WIDTH = 3.0
 FOLD_LENGTH = 0.5
-FOLD_ROWS = 2
+FOLD_ROWS = 1
 PMOS_CASCODE_FINGERS = 16
 PMOS_CASCODE_FINGER_WIDTH = 5.0
 PMOS_CASCODE_LENGTH = 0.3
@@ -25,7 +25,7 @@ NMOS_CASCODE_LENGTH = 0.3
 SINK_FINGERS = 48
 SINK_FINGER_WIDTH = 5.0
 SINK_LENGTH = 1.0
-SINK_ROWS = 4
+SINK_ROWS = 2
 FEEDBACK_WIDTH = 8.0
 FEEDBACK_LENGTH = 2.0
 POLE_ZERO_COPIES = 8
@@ -111,7 +111,8 @@ class Layout:
         if not well:
             self.rect("pSD", x0 - 0.18, y - 0.18, x1 + 0.18, y + 0.54)
 
-    # multi-finger row: sources down to a bus, drains up over the gate bar to a bus
+    # multi-finger row: sources down to a metal1 bus, drains onto a metal2 bus across the
+    # fingers, and a metal1 strap contacting the gate bar above every finger
     def mos_row(self, x0, y0, pmos, width, length, fingers, drain, gate, source, bulk):
         pitch = CONT + 2 * CONT_TO_GATE + length
         active_x1 = x0 + 2 * CONT_IN_ACTIV + CONT + fingers * pitch
@@ -119,9 +120,9 @@ class Layout:
         source_y = y0 + 1.0
         active_y0 = y0 + 1.9
         active_y1 = active_y0 + width
+        drain_y = (active_y0 + active_y1) / 2
         bar_y = active_y1 + 0.25
-        drain_y = active_y1 + 0.85
-        top = drain_y + 0.3
+        top = bar_y + 0.3
 
         self.tie(x0, active_x1 + 1.6, tie_y, pmos)
         self.tap(bulk, active_x1 + 1.45, tie_y + 0.18)
@@ -133,25 +134,29 @@ class Layout:
             if k % 2 == 0:
                 self.rect("Metal1", strip_x, source_y, strip_x + CONT, active_y1 - 0.02)
             else:
-                self.rect("Metal1", strip_x, active_y0 + 0.02, strip_x + CONT, drain_y + 0.3)
+                self.rect("Metal1", strip_x, active_y0 + 0.02, strip_x + CONT, active_y1 - 0.02)
+                self.via1(strip_x + CONT / 2, drain_y)
             if k < fingers:
                 gate_x = strip_x + CONT + CONT_TO_GATE
                 self.rect("GatPoly", gate_x, active_y0 - GATE_END, gate_x + length, bar_y + 0.3)
+                middle = gate_x + length / 2
+                self.rect("Cont", middle - 0.08, bar_y + 0.07, middle + 0.08, bar_y + 0.23)
 
-        first_gate = x0 + CONT_IN_ACTIV + CONT + CONT_TO_GATE
-        self.rect("GatPoly", first_gate, bar_y, active_x1 + 0.55, bar_y + 0.3)
+        bar_x = x0 + CONT_IN_ACTIV + CONT + CONT_TO_GATE + length / 2 - 0.15
+        self.rect("GatPoly", bar_x, bar_y, active_x1 + 0.55, bar_y + 0.3)
         self.rect("Cont", active_x1 + 0.32, bar_y + 0.07, active_x1 + 0.48, bar_y + 0.23)
-        self.rect("Metal1", active_x1 + 0.25, bar_y, active_x1 + 1.0, bar_y + 0.3)
+        self.rect("Metal1", bar_x, bar_y, active_x1 + 1.0, bar_y + 0.3)
         self.tap(gate, active_x1 + 0.8, bar_y + 0.15)
 
         self.rect("Metal1", x0 + CONT_IN_ACTIV, source_y, active_x1 + 1.6, source_y + 0.3)
         self.tap(source, active_x1 + 1.45, source_y + 0.15)
-        first_drain = x0 + CONT_IN_ACTIV + pitch
-        self.rect("Metal1", first_drain, drain_y, active_x1 + 0.6, drain_y + 0.3)
-        self.tap(drain, active_x1 + 0.45, drain_y + 0.15)
+        first_drain = x0 + CONT_IN_ACTIV + pitch + CONT / 2
+        self.rect("Metal2", first_drain - 0.145, drain_y - WIRE / 2, active_x1 + 0.6,
+                  drain_y + WIRE / 2)
+        self.taps.append((drain, active_x1 + 0.45, drain_y))
 
         if pmos:
-            self.rect("pSD", x0 - 0.18, active_y0 - 0.3, active_x1 + 1.1, bar_y + 0.5)
+            self.rect("pSD", x0 - 0.18, active_y0 - 0.3, active_x1 + 1.1, bar_y + 0.35)
             self.rect("NWell", x0 - 0.5, tie_y - 0.4 - ROW_GAP, active_x1 + 2.0, top)
         return active_x1 + 1.6, top
 
@@ -326,13 +331,15 @@ class Layout:
         bus_y = y0 - 0.8
         tracks = {"pz": top_pad + 1.0, "in": top_pad + 1.6, "rdrain": top_pad + 2.2}
 
+        # ties run the full height, since the drain pads sit 21 um above the source bus
         tie_x0 = x0 - 2.0
         tie_x1 = x0 + len(drains) * pitch + 1.2
+        tie_top = top_pad + pad
         for tie_x in (tie_x0, tie_x1):
-            self.rect("Activ", tie_x, bus_y, tie_x + 0.36, top_pad + pad)
-            self.rect("pSD", tie_x - 0.18, bus_y - 0.18, tie_x + 0.54, top_pad + pad + 0.18)
-            self.contacts_column(tie_x + 0.1, bus_y, top_pad + pad)
-            self.rect("Metal1", tie_x + 0.03, bus_y, tie_x + 0.33, top_pad + pad)
+            self.rect("Activ", tie_x, bus_y, tie_x + 0.36, tie_top)
+            self.rect("pSD", tie_x - 0.18, bus_y - 0.18, tie_x + 0.54, tie_top + 0.18)
+            self.contacts_column(tie_x + 0.1, bus_y, tie_top)
+            self.rect("Metal1", tie_x + 0.03, bus_y, tie_x + 0.33, tie_top)
         self.rect("Metal1", tie_x0, bus_y, tie_x1 + 0.36, bus_y + 0.3)
         self.tap("vss", tie_x1 + 0.2, bus_y + 0.15)
 

@@ -55,6 +55,17 @@ def load(path, top):
     return cells[top]
 
 
+def check_netlist(path, top):
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise LayoutError(f"cannot read {path}: {error}")
+    names = [line.split()[1].lower() for line in text.splitlines()
+             if line.lower().startswith(".subckt") and len(line.split()) > 1]
+    if top.lower() not in names:
+        raise LayoutError(f"{path} defines no subcircuit {top}")
+
+
 def layer(cell, name):
     number, datatype = LAYERS[name]
     polygons = cell.get_polygons(layer=number, datatype=datatype)
@@ -147,9 +158,12 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("gds")
     parser.add_argument("top")
+    parser.add_argument("--netlist", help="extracted netlist that must define the top cell")
     arguments = parser.parse_args()
 
     try:
+        if arguments.netlist is not None:
+            check_netlist(arguments.netlist, arguments.top)
         cell = load(arguments.gds, arguments.top)
         latchup = latchup_violations(cell)
         spacing = wide_spacing_violations(cell)

@@ -42,8 +42,8 @@ def write(tmp_path, build, name="top"):
     return path
 
 
-def run(path, top="top"):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(path), top],
+def run(path, top="top", extra=()):
+    result = subprocess.run([sys.executable, str(SCRIPT), str(path), top, *extra],
                             capture_output=True, text=True)
     return result
 
@@ -195,5 +195,31 @@ def test_garbled_file_fails(tmp_path):
 def test_missing_top_cell_fails(tmp_path):
     path = write(tmp_path, lambda cell: pair(cell, METAL1, 0.31, 1.1, 0.21, 0.2), name="other")
     result = run(path)
+    assert result.returncode != 0
+    assert "violations" not in result.stdout
+
+
+def test_netlist_of_the_top_cell(tmp_path):
+    path = write(tmp_path, lambda cell: pair(cell, METAL1, 0.31, 1.1, 0.21, 0.2))
+    netlist = tmp_path / "top.spice"
+    netlist.write_text("* extracted\n.subckt top a b\n.ends top\n")
+    result = run(path, extra=("--netlist", str(netlist)))
+    assert result.returncode == 0, result.stderr
+    assert "wide_spacing_violations = 1" in result.stdout
+
+
+@pytest.mark.parametrize("text", [".subckt other a b\n.ends other\n", ""])
+def test_netlist_of_another_cell_fails(tmp_path, text):
+    path = write(tmp_path, lambda cell: pair(cell, METAL1, 0.31, 1.1, 0.21, 0.2))
+    netlist = tmp_path / "other.spice"
+    netlist.write_text(text)
+    result = run(path, extra=("--netlist", str(netlist)))
+    assert result.returncode != 0
+    assert "violations" not in result.stdout
+
+
+def test_missing_netlist_fails(tmp_path):
+    path = write(tmp_path, lambda cell: pair(cell, METAL1, 0.31, 1.1, 0.21, 0.2))
+    result = run(path, extra=("--netlist", str(tmp_path / "absent.spice")))
     assert result.returncode != 0
     assert "violations" not in result.stdout
