@@ -156,3 +156,26 @@ as full scale. The first ENC figures (392 e- at tt, 454 e- at fast) were therefo
 190 nA. Fix: the static controls are driven through 1 kOhm source resistances, the operating
 point then converges directly, and the benches refuse an operating point whose code lines are
 not at the requested levels.
+
+## Preamplifier core layout
+
+**Two NW.b errors between the stacked PMOS rows.** Each PMOS row's NWell ended 0.05 um short of
+the well of the row above, which the kit's deck reads as a same-net notch under 0.62 um. Fix:
+every PMOS well now runs to the top of its row and down across the gap below it, so stacked wells
+overlap and merge.
+
+**Gate bars fed from one end.** In the first floorplan the drains of each multi-finger row rose
+over the gate bar on Metal1 to a bus above it, so the bar could only be contacted at its end. The
+input device was three rows of 30 fingers, each with a 15 um poly bar. By estimate (the
+extraction is C only and shows no resistance) the bars put some tens of ohms in series with the
+gates, close to the input device's own noise resistance of about 50 ohm at 18 mS. Fix: the drains
+are collected on a Metal2 bus across the middle of the fingers, the gate bar carries a Metal1 strap
+with a contact above every finger, and the input device is one row of 90 fingers.
+
+**Cnt.g, Cnt.h, M1.c and M1.c1 on the strapped bars.** The contact above the first 0.13 um finger
+is wider than the finger, and the bar and its strap began at the finger's edge. Fix: both begin
+0.07 um before the first contact.
+
+**The rule bench was refused.** signoff gives a command bench in an analog configuration a cell,
+and takes its figures only when the command reads the extracted netlist. Fix: the rule script
+takes that netlist and refuses one that does not define the top cell it measures.
