@@ -159,6 +159,128 @@ search trials failed (a missing test charge or a dead comparator). done rises on
 The three cycles of full-scale current after each trial return the output from the opposite
 charge that the rising plate injects; Mf is off for that polarity, so only If restores it.
 
+Layout of the preamplifier core
+-------------------------------
+
+The core (``preamp_core``) is drawn by ``layout/preamp_core.py``, a gdstk script that writes
+``build/layout/preamp_core.gds`` (``make layout``). Every device is drawn from the kit's layers in
+the script itself. The device sizes are constants at the top of the script and must follow
+``spice/preamp_core.spice``, which LVS enforces. The cell measures 137 by 97 um.
+
+.. figure:: preamp_core.png
+
+   The core: transistor rows at the left, Metal3 trunks in the middle, capacitors at the right.
+
+The transistors form one column of rows. A channel of vertical Metal3 trunks, one for each net,
+runs beside the column, and the capacitor array sits beyond it. Each row brings its terminals out
+at its right end on straight Metal2 lines to the trunks, and the capacitor plates reach the trunks
+on Metal4. The fourteen ports are labelled on their trunks at the top of the channel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 60
+
+   * - Row, from the bottom
+     - Devices
+     - Drawn as
+   * - If sinks
+     - xsin, xsr, xsz1 to xsz8
+     - ten upright 0.2/20 um channels at 1.2 um pitch, four pole-zero sinks on each side of the
+       input and replica sinks, substrate ties along both sides over the full height
+   * - feedback
+     - xmf, xmz1 to xmz8, xmr
+     - 8/2 um devices in one orientation: a dummy, four Mz, Mf, four Mz and a dummy in the well
+       on out, then a dummy, Mr and a dummy in a well of their own on vref
+   * - cascode sink
+     - xmsink
+     - two rows of 24 fingers, 5/1 um
+   * - NMOS cascode
+     - xmnc
+     - 4 fingers, 5/0.3 um
+   * - PMOS cascode
+     - xmpc
+     - 16 fingers, 5/0.3 um
+   * - folding source
+     - xmfold
+     - 44 fingers, 3/0.5 um
+   * - input cascode
+     - xmic
+     - 40 fingers, 5/0.13 um
+   * - input device
+     - xmin
+     - 90 fingers, 5/0.13 um
+
+A multi-finger row takes its sources down to a Metal1 bus and its drains onto a Metal2 bus across
+the middle of the fingers. The gate bar above the fingers carries a Metal1 strap with a contact
+above every finger, which keeps the gate resistance of the input device far below its noise
+resistance. A substrate tie (an N-well tie under a PMOS row) runs under every row, so no part of
+the input device lies more than about 7 um from a tie.
+
+Cf and the eight Cz are equal 9.95 um cap_cmim units in the middle of a 5 by 5 array at 12.5 um
+pitch. Cf is the centre unit and the Cz units surround it, so both share one centroid. The sixteen
+units of the outer ring are dummies. All top plates are joined on TopMetal1 (out), the Cz bottom
+plates form a ring on Metal5 around the bottom plate of Cf, and in and pz leave on Metal4 under
+the plates. The dummy capacitors and the four dummy transistors have every terminal on one net
+(out or vref), so extraction finds them shorted and LVS drops them. The schematic therefore holds
+no dummies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 45 20
+
+   * - Check
+     - Result
+     - Time
+   * - DRC, the kit's KLayout deck (density and antenna rules not run)
+     - no violation
+     - 7 s
+   * - LVS, Magic and netgen
+     - 35 devices and 14 ports match
+     - 1 s
+   * - extraction, capacitance only
+     - 512 fF of wiring
+     - 1 s
+   * - ``layout/rules.py``
+     - lu_b_violations 0, wide_spacing_violations 0
+     - 1 s
+
+``layout/rules.py`` measures two of the kit's rules on the GDS. For LU.b, N+ is active area
+without pSD outside any NWell (gates included), and a tie is active area under pSD outside NWell
+that holds a contact covered by Metal1. Every part of the N+ area must lie within 20 um of a tie.
+The kit's deck is weaker here, since it flags an N+ area only when the whole of it lies beyond
+20 um. For wide-metal spacing, the wide parts of each layer are found by shrinking and regrowing
+it by half the width bound, and each edge of a wide part is searched outward for other metal
+closer than the bound over a parallel run longer than the run bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Layers
+     - Width above
+     - Run above
+     - Least space
+   * - Metal1
+     - 0.3 um
+     - 1 um
+     - 0.22 um
+   * - Metal2 to Metal5
+     - 0.39 um
+     - 1 um
+     - 0.24 um
+   * - Metal1 to Metal5
+     - 10 um
+     - 10 um
+     - 0.6 um
+   * - TopMetal2
+     - 5 um
+     - 50 um
+     - 5 um
+
+The planted layout fault draws the substrate ties beside the If sinks as a short strip at the foot
+of the group. The drain ends of the 20 um channels then lie more than 20 um from any tie. The
+rule script reports seven violations, while the kit's DRC deck passes the layout.
+
 Benches
 -------
 

@@ -3,7 +3,7 @@ import sys
 
 import gdstk
 
-# device sizes (um); each must follow spice/preamp_core.spice
+# device sizes in um, as in spice/preamp_core.spice
 INPUT_FINGERS = 90
 INPUT_FINGER_WIDTH = 5.0
 INPUT_LENGTH = 0.13
@@ -160,7 +160,7 @@ class Layout:
             self.rect("NWell", x0 - 0.5, tie_y - 0.4 - ROW_GAP, active_x1 + 2.0, top)
         return active_x1 + 1.6, top
 
-    # single-finger devices in one orientation; a dummy is shorted to its source bus
+    # single-finger devices in one orientation, each dummy shorted to its source bus
     def feedback_row(self, x0, y0, devices, gate_track, gap):
         length = FEEDBACK_LENGTH
         width = FEEDBACK_WIDTH
@@ -247,7 +247,7 @@ class Layout:
                                           texttype=TEXT[1]))
         return x0 + len(NETS) * TRUNK_PITCH
 
-    # nine equal units in the middle of a 5 x 5 array; the ring of dummies has both plates on out
+    # nine equal units inside a 5 x 5 array whose dummy ring has both plates on out
     def capacitor_array(self, x0, y0):
         pitch = 12.5
         count = 5
