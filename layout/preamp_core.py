@@ -56,7 +56,9 @@ ROW_GAP = 0.6
 
 PORTS = ["in", "out", "pz", "gate", "rdrain", "vref", "bpfilt", "vbcfilt", "vbpcfilt", "vbncfilt",
          "sinkgate", "ifsink", "vdd", "vss"]
-NETS = PORTS + ["d1", "fold", "nsink"]
+# trunk order, left to right; in sits between the quiet supplies, away from out and pz
+NETS = ["out", "vbpcfilt", "fold", "pz", "vbncfilt", "nsink", "vref", "rdrain", "gate", "ifsink",
+        "sinkgate", "bpfilt", "vbcfilt", "d1", "vss", "in", "vdd"]
 
 
 def snap(value):
