@@ -224,6 +224,9 @@ the plates. The dummy capacitors and the four dummy transistors have every termi
 (out or vref), so extraction finds them shorted and LVS drops them. The schematic therefore holds
 no dummies.
 
+The trunk of in runs between the trunks of vss and vdd, away from out and pz. Extraction finds
+3.4 fF of wiring between in and out, which adds about 2 % to Cf, and 16 fF between in and pz.
+
 .. list-table::
    :header-rows: 1
    :widths: 35 45 20
@@ -238,7 +241,7 @@ no dummies.
      - 35 devices and 14 ports match
      - 1 s
    * - extraction, capacitance only
-     - 512 fF of wiring
+     - 511 fF of wiring
      - 1 s
    * - ``layout/rules.py``
      - lu_b_violations 0, wide_spacing_violations 0
