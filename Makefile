@@ -3,7 +3,9 @@ CONFIG := signoff/channel.toml
 CORNER ?= tt
 BENCH ?= channel
 
-.PHONY: all channel rtl bench tables sizing plots unit signoff pending test clean crossings doubled-wait
+CONFIGS := signoff/channel.toml signoff/preamp_core.toml
+
+.PHONY: all channel rtl bench tables sizing plots unit signoff pending test clean crossings layout rules extract layout-plot doubled-wait
 
 all: channel
 
@@ -39,8 +41,24 @@ plots:
 unit: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	signoff run $(CONFIG)
+# every configuration runs whole, and a failing one fails the target after the others
+signoff: rtl layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+layout: build/layout/preamp_core.gds
+
+build/layout/preamp_core.gds: layout/preamp_core.py
+	$(PYTHON) layout/preamp_core.py $@
+
+rules: layout
+	$(PYTHON) layout/rules.py build/layout/preamp_core.gds preamp_core
+
+extract: layout
+	signoff extract signoff/preamp_core.toml preamp_core
+
+# needs doc/requirements.txt
+layout-plot: layout
+	$(PYTHON) doc/layout_plot.py build/layout/preamp_core.gds doc/preamp_core.png
 
 pending:
 	@echo "signoff/pending:"
