@@ -31,12 +31,13 @@ xmrepsrc vrefraw pg vdd vdd sg13_lv_pmos w=4u l=2u ng=2
 xrshift vrefraw repd vss rppd w=0.5u l=18u b=3
 xmrep repd repd vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
-* vref follower, nmos pair, 6 ua tail, sources the 1 ua divider, the 0.5 ua tap and if
-xvrtail vrtail nb vss vss sg13_lv_nmos w=3u l=2u ng=1
-xvrinp vrmir vrefraw vrtail vss sg13_lv_nmos w=4u l=1u ng=1
-xvrinn vref vref vrtail vss sg13_lv_nmos w=4u l=1u ng=1
-xvrmir vrmir vrmir vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-xvrout vref vrmir vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+* vref follower, nmos pair, 24 ua tail, sources the 1 ua divider, the 0.5 ua tap and if
+* the pair's gm sets how far if, which leaves vref through mr, moves the baseline with the code
+xvrtail vrtail nb vss vss sg13_lv_nmos w=12u l=2u ng=2
+xvrinp vrmir vrefraw vrtail vss sg13_lv_nmos w=16u l=1u ng=2
+xvrinn vref vref vrtail vss sg13_lv_nmos w=16u l=1u ng=2
+xvrmir vrmir vrmir vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xvrout vref vrmir vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 xvrcap vref vss cap_cmim w=18u l=18u
 
 * vcm at 0.66 of vref from a 1 ua divider

@@ -1,9 +1,9 @@
 * readout channel: the preamplifier from its two leaves, the five analog blocks, and the channel
 * with its calibration controller
 
-.subckt preamp in out pz ibias ifb vref vdd vss
+.subckt preamp in out pz ibias ifb vref vgs vdd vss
 xcore in out pz gate rdrain vref bpfilt vbcfilt vbpcfilt vbncfilt sinkgate ifsink vdd vss preamp_core
-xbias ibias ifb gate rdrain bpfilt vbcfilt vbpcfilt vbncfilt sinkgate ifsink vdd vss preamp_bias
+xbias ibias ifb vgs gate rdrain bpfilt vbcfilt vbpcfilt vbncfilt sinkgate ifsink vdd vss preamp_bias
 
 * wire loads of the core, until it is drawn
 xwin in vss cparasitic c=50f
@@ -13,8 +13,8 @@ xwpz pz vss cparasitic c=40f
 
 .subckt channel_front in out sh_out vcal code4 code3 code2 code1 code0 inj cmp_rst cmp_clk cmp vdd vss
 xbias code4 code3 code2 code1 code0 ipre ish ifb vref vcm vth vdd vss bias
-xpre in out pz ipre ifb vref vdd vss preamp
-xsh pz sh_out ish vcm vdd vss shaper
+xpre in out pz ipre ifb vref vgs vdd vss preamp
+xsh pz sh_out ish vcm vgs vdd vss shaper
 xinj inj vcal in vdd vss inject
 xcmp out vth vcm cmp_rst cmp_clk cmp vdd vss comparator
 
@@ -23,6 +23,7 @@ xwout out vss cparasitic c=30f
 xwpz pz vss cparasitic c=20f
 xwifb ifb vss cparasitic c=15f
 xwvref vref vss cparasitic c=15f
+xwvgs vgs vss cparasitic c=25f
 xwvcm vcm vss cparasitic c=20f
 xwvth vth vss cparasitic c=10f
 xwsh sh_out vss cparasitic c=20f

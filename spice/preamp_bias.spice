@@ -1,16 +1,17 @@
 * preamplifier bias: mirrors, gate filters, replica followers and the if mirror
 
-.subckt preamp_bias ibias ifb gate rdrain bpfilt vbcfilt vbpcfilt vbncfilt sinkgate ifsink vdd vss
+.subckt preamp_bias ibias ifb vgs gate rdrain bpfilt vbcfilt vbpcfilt vbncfilt sinkgate ifsink vdd vss
 
 * bias from ibias
 xmb ibias ibias vss vss sg13_lv_nmos w=20u l=1u ng=4
 xmbf bpf ibias vss vss sg13_lv_nmos w=20u l=1u ng=4 m=2
-xmbp bpf bpf vdd vdd sg13_lv_pmos w=3u l=0.5u
+xmbp bpf bpf vdd vdd sg13_lv_pmos w=7.5u l=0.5u
 xmbpc vbpc ibias vss vss sg13_lv_nmos w=10u l=1u ng=2
-xmdpc vbpc vbpc vdd vdd sg13_lv_pmos w=0.4u l=0.85u
-xmbc vbc bpf vdd vdd sg13_lv_pmos w=0.75u l=0.5u
-xmdc vbc vbc vss vss sg13_lv_nmos w=0.5u l=4u
-xmbnc vbnc bpf vdd vdd sg13_lv_pmos w=0.75u l=0.5u
+xmdpc vbpc vbpc vdd vdd sg13_lv_pmos w=0.5u l=0.85u
+xmbc vbc bpf vdd vdd sg13_lv_pmos w=3.28u l=0.5u
+xmdc vbc vbc vgs vss sg13_lv_nmos w=8.8u l=0.13u ng=2
+xmdv vgs vgs vss vss sg13_lv_nmos w=5u l=0.13u
+xmbnc vbnc bpf vdd vdd sg13_lv_pmos w=1.875u l=0.5u
 xmdnc vbnc vbnc vss vss sg13_lv_nmos w=0.5u l=2u
 
 * gate filters on the 44x and 12x mirrors, about 200 kohm and 2.4 pf; without them the mirror
@@ -30,17 +31,23 @@ xcbpc vdd vbpcfilt cap_cmim w=40u l=40u
 xrbnc vbnc vbncfilt vss rppd w=0.5u l=200u
 xcbnc vbncfilt vss cap_cmim w=20u l=20u
 
-* replica followers
-* the diode loop of mr closes through a pmos and an nmos follower whose gate-source drops nearly
-* cancel, so mr stays saturated and the baseline stays on vref at every code. the nmos follower
-* runs at 10 ua, because it must hold the gate line against the step that out couples onto it
-xmsr shift rdrain vss shift sg13_lv_pmos w=20u l=0.5u
-xmbsr shift bpfilt vdd vdd sg13_lv_pmos w=0.75u l=1u
+* replica servo
+* a low-gain amplifier holds mr's drain at vgs, the input's own dc level, so that mr, mf and the
+* mz copies and their sinks all see the same drain voltages. rservo sets the gain near 20, which
+* keeps its pole above the loop's crossover and the level error over the codes under 10 mv
+xsvtail svtail ibias vss vss sg13_lv_nmos w=40u l=1u ng=8
+xsvp svmir rdrain svtail vss sg13_lv_nmos w=40u l=1u ng=4
+xsvn shift vgs svtail vss sg13_lv_nmos w=40u l=1u ng=4
+xsvmir svmir svmir vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xsvout shift svmir vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xrservo shift svmir vss rppd w=0.5u l=270u b=0
+
+* gate line driver, 10 ua, because the step on out couples onto the gate line through ten gates
 xmfr vdd shift gate vss sg13_lv_nmos w=6u l=0.5u
 xmbfr gate ibias vss vss sg13_lv_nmos w=20u l=1u
 
 * dominant pole of the replica loop, sized for the highest code
-xcr rdrain vss cap_cmim w=3u l=3u
+xcr rdrain vss cap_cmim w=36u l=36u
 
 * if mirror, followed diode
 xmifb ifb ifgate vss vss sg13_lv_nmos w=0.2u l=20u

@@ -11,24 +11,41 @@ xdiode mir mir vss vss sg13_lv_nmos w={wload} l={lload} ng=1
 xsink out mir vss vss sg13_lv_nmos w={wload} l={lload} ng=1
 .ends shaper_ota
 
-.subckt shaper in out ibias vcm vdd vss
+.subckt shaper_ota_n inp inn out nbias vdd vss wpair=80u npair=8 lpair=0.4u wload=15u lload=1u ntail=14
+* nmos pair for inputs near the preamplifier input's dc level, where a pmos tail has no room at 1.08 v
+xtail tail nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 m={ntail}
+xinp mir inp tail vss sg13_lv_nmos w={wpair} l={lpair} ng={npair}
+xinn out inn tail vss sg13_lv_nmos w={wpair} l={lpair} ng={npair}
+
+* pmos mirror
+xdiode mir mir vdd vdd sg13_lv_pmos w={wload} l={lload} ng=1
+xsink out mir vdd vdd sg13_lv_pmos w={wload} l={lload} ng=1
+.ends shaper_ota_n
+
+.subckt shaper in out ibias vcm vgs vdd vss
 
 * bias, 10 ua units
 xbiasdiode ibias ibias vss vss sg13_lv_nmos w=2u l=1u ng=1
 xbiasmirror pbias ibias vss vss sg13_lv_nmos w=2u l=1u ng=1
 xpdiode pbias pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 
+* reference of the first two stages
+* pz, and so the drains of the mz copies, must sit at the input's dc level, so the first stage
+* holds its virtual ground at vgs. the filter keeps the reference's noise out of the band
+xrvgs vgs vgsfilt vss rppd w=0.5u l=400u b=0
+xcvgs vgsfilt vss cap_cmim w=30u l=30u
+
 * charge integrator
 * the leak is slow (r1 c1 about 200 ns) so that r1 adds little parallel noise, and the
 * differentiator below cancels its pole. c1 230 ff puts 10 fc at about 0.22 v below vcm.
 xlead1 in sum1 vss rppd w=4u l=0.5u b=0
-xamp1 vcm sum1 out1 pbias vdd vss shaper_ota wpair=80u npair=8 lpair=0.4u wload=15u lload=1u ntail=14
+xamp1 vgsfilt sum1 out1 ibias vdd vss shaper_ota_n wpair=80u npair=8 lpair=0.4u wload=15u lload=1u ntail=14
 xr1 out1 in vss rppd w=0.5u l=853u b=0
 xc1 out1 in cap_cmim w=12.4u l=12.4u
 xwire1 out1 vss cparasitic c=20f
 
 * follower, keeps the differentiator off out1
-xamp2 out1 sum2 out2 pbias vdd vss shaper_ota wpair=30u npair=4 lpair=0.5u wload=8u lload=1u ntail=5
+xamp2 out1 sum2 out2 ibias vdd vss shaper_ota_n wpair=30u npair=4 lpair=0.5u wload=8u lload=1u ntail=5
 xfb2 out2 sum2 vss rppd w=0.5u l=5u b=0
 
 * differentiator with pole-zero cancellation and two poles
