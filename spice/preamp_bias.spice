@@ -21,6 +21,22 @@ xcfold vdd bpfilt cap_cmim w=40u l=40u
 xrsink ibias sinkgate vss rppd w=0.5u l=400u
 xcsink sinkgate vss cap_cmim w=40u l=40u
 
+* start-up bypass of the two mirror filters
+* the filters settle in about 1 us at the slow corner, and the input level that follows them
+* drags about 30 na through mf onto the 2 pf detector, so the first trial saw a falling baseline.
+* the switches short both resistors until the timer, an rppd and cap_cmim charged from the
+* supply, crosses the inverter threshold about 1.5 us after the supply is up
+xrtimer vdd timer vss rppd w=0.5u l=700u b=2
+xctimer timer vss cap_cmim w=40u l=40u
+xtimp1 settle timer vdd vdd sg13_lv_pmos w=0.3u l=1u
+xtimn1 settle timer vss vss sg13_lv_nmos w=0.3u l=1u
+xtimp2 settleb settle vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xtimn2 settleb settle vss vss sg13_lv_nmos w=0.3u l=0.13u
+xbyfoldn bpf settle bpfilt vss sg13_lv_nmos w=1u l=0.13u
+xbyfoldp bpf settleb bpfilt vdd sg13_lv_pmos w=1u l=0.13u
+xbysinkn ibias settle sinkgate vss sg13_lv_nmos w=1u l=0.13u
+xbysinkp ibias settleb sinkgate vdd sg13_lv_pmos w=1u l=0.13u
+
 * cascode gate filters; the input cascode gate reaches in through cgd of the input device
 * the pmos cascode gate gets 2.4 pf because cgd of xmpc couples out onto it, and with 0.6 pf the
 * cascode lost a third of its output resistance at a few mhz (charge collection fell by 2 %)
