@@ -36,6 +36,10 @@ xrvgs vgs vgsfilt vss rppd w=0.5u l=400u b=0
 xcvgs vgsfilt vss cap_cmim w=30u l=30u
 
 * charge integrator
+* the sink draws about 100 na through r1, which lifts out1 about 90 mv above its virtual
+* ground. the 10 fc pulse swings out1 down by about 0.2 v, and without the lift the nmos pair
+* of amp1 runs out of drain voltage at the fast corner
+xlift in ibias vss vss sg13_lv_nmos w=0.4u l=20u
 * the leak is slow (r1 c1 about 200 ns) so that r1 adds little parallel noise, and the
 * differentiator below cancels its pole. c1 230 ff puts 10 fc at about 0.22 v below vcm.
 xlead1 in sum1 vss rppd w=4u l=0.5u b=0
@@ -50,10 +54,11 @@ xfb2 out2 sum2 vss rppd w=0.5u l=5u b=0
 
 * differentiator with pole-zero cancellation and two poles
 * gain c3/c4 = 4 at the output of a noiseless capacitive divider ahead of r4 and amp3.
-* rpz c3 is trimmed 30 % above r1 c1 for the finite gain of amp1 (return within 0.3 %).
+* rpz c3 is trimmed 40 % above r1 c1 for the finite gain of amp1, which centres the return
+* over the corners (-0.5 % slow, 0.0 % typical, +0.35 % fast).
 xr2 out2 p2 vss rppd w=1u l=16.5u b=0
 xc3 p2 sum3 cap_cmim w=31.6u l=31.6u
-xrpz p2 sum3 vss rppd w=0.5u l=172u b=0
+xrpz p2 sum3 vss rppd w=0.5u l=185u b=0
 xr4 sum3 o3 vss rppd w=0.5u l=34u b=0
 xc4 sum3 o3 cap_cmim w=15.8u l=15.8u
 xamp3 vcm sum3 o3 pbias vdd vss shaper_ota wpair=60u npair=6 lpair=0.5u wload=2u lload=2u ntail=7
