@@ -62,8 +62,8 @@ xrservo shift svmir vss rppd w=0.5u l=270u b=0
 xmfr vdd shift gate vss sg13_lv_nmos w=6u l=0.5u
 xmbfr gate ibias vss vss sg13_lv_nmos w=20u l=1u
 
-* dominant pole of the replica loop, sized for the highest code
-xcr rdrain vss cap_cmim w=36u l=36u
+* dominant pole of the replica loop, sized for the highest code at the fast corner
+xcr rdrain vss cap_cmim w=26u l=26u
 
 * if mirror, followed diode
 xmifb ifb ifgate vss vss sg13_lv_nmos w=0.2u l=20u

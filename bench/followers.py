@@ -1,0 +1,93 @@
+"""Phase margin of the replica servo loop and of the vref and vcm followers, by double injection.
+
+Each loop is broken at one gate lead on a copy of the netlist, with the whole front end around it,
+the comparator in reset and a 2 pF detector. The replica loop's gain follows the feedback current,
+so it is measured at the lowest and the highest code; the followers at the highest code, where
+the most current leaves vref through Mr.
+"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import harness
+import loopgain
+from measure import MeasureError
+
+# name, subckt, instance, node, instance path, name of the node in the caller, codes
+LOOPS = [
+    ("replica", "preamp_bias", "xsvp", "rdrain", "xfront.xpre.xbias", "xfront.xpre.rdrain", (0, 31)),
+    ("vref", "bias", "xvrinn", "vref", "xfront.xbias", "xfront.vref", (31,)),
+    ("vcm", "bias", "xvcinn", "vcm", "xfront.xbias", "xfront.vcm", (31,)),
+]
+
+
+def separate_drain(netlist, subckt, instance, node):
+    """Netlist text in which the drain of instance reaches node through a 0 V source.
+
+    A follower's input device has its gate and drain on the output, and the loop is broken at
+    the gate, so the drain is moved to its own net first. The instance's first terminal must be
+    on node; other instances are left as they are.
+    """
+    lines = netlist.splitlines()
+    inside = False
+    found = 0
+    result = []
+    for line in lines:
+        words = line.split()
+        lowered = [word.lower() for word in words]
+        if lowered[:2] == [".subckt", subckt.lower()]:
+            inside = True
+        elif inside and lowered[:1] == [".ends"]:
+            result.append(f"v{instance}_drain {node}_drain {node} 0")
+            inside = False
+        elif inside and lowered[:1] == [instance.lower()]:
+            if len(words) < 5 or lowered[1] != node.lower():
+                raise MeasureError(f"{instance} does not have its drain on {node}")
+            words[1] = f"{node}_drain"
+            line = " ".join(words)
+            found += 1
+        result.append(line)
+    if found != 1:
+        raise MeasureError(f"instance {instance} found {found} times in subckt {subckt}")
+    return "\n".join(result) + "\n"
+
+
+def main():
+    figures = {}
+    try:
+        env = harness.environment()
+        folder = env["SIGNOFF_DIR"]
+        with open(env["SIGNOFF_NETLIST"]) as handle:
+            netlist = handle.read()
+        for name, subckt, instance, node, path, port, codes in LOOPS:
+            broken = os.path.join(folder, f"cells_{name}.spice")
+            with open(broken, "w") as handle:
+                if subckt == "bias":
+                    copy = separate_drain(netlist, subckt, instance, node)
+                else:
+                    copy = netlist
+                handle.write(loopgain.break_lead(copy, subckt, instance, node))
+            for code in codes:
+                prefix = f"{name}_code{code}"
+                body = (harness.includes(env, broken) + harness.static_front(code, ["Cdet in 0 2p"])
+                        + loopgain.control_lines(path, node, prefix, port=port,
+                                                 after_op=harness.OPERATING_POINT))
+                deck = harness.write_deck(folder, prefix, f"{name} loop gain at code {code}", body)
+                loopgain.run_ngspice(deck, folder)
+                harness.check_operating_point(folder, code, env["SIGNOFF_VDD"])
+                frequency, gain = loopgain.loop_gain_from_files(os.path.join(folder, prefix))
+                margin, crossing = loopgain.worst_margin(frequency, gain)
+                figures[f"pm_{prefix}_deg"] = margin
+                figures[f"crossing_{prefix}_mhz"] = crossing / 1e6
+    except MeasureError as error:
+        return harness.fail(error)
+    figures["pm_replica_deg"] = min(value for key, value in figures.items()
+                                    if key.startswith("pm_replica_"))
+    figures["pm_followers_deg"] = min(figures["pm_vref_code31_deg"], figures["pm_vcm_code31_deg"])
+    harness.report(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,61 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
+import baseline_shift
+from measure import MeasureError
+
+
+def point(out=0.60, inp=0.48, pz=0.47, drain=0.475, feedback=50e-9, replica=49e-9, copy=51e-9):
+    values = {"v(out)": out, "v(in)": inp, "v(xfront.pz)": pz, "v(xfront.xpre.rdrain)": drain,
+              baseline_shift.DEVICE.format("xmf"): feedback, baseline_shift.DEVICE.format("xmr"): replica}
+    values.update({baseline_shift.DEVICE.format(f"xmz{index}"): copy for index in range(1, 9)})
+    return values
+
+
+@pytest.mark.parametrize("baselines", [{4: 0.6000, 31: 0.6015, 16: 0.5990}, {4: 0.6015, 31: 0.6000, 16: 0.5990}])
+def test_shift_is_the_largest_difference_in_either_order(baselines):
+    millivolts, low, high = baseline_shift.shift(baselines)
+    assert millivolts == pytest.approx(2.5)
+    assert baselines[low] == 0.5990 and baselines[high] == 0.6015
+
+
+def test_shift_needs_two_codes():
+    with pytest.raises(MeasureError):
+        baseline_shift.shift({4: 0.6})
+
+
+def test_copies_give_drain_voltages_and_current_errors():
+    figures = baseline_shift.copies(point())
+    assert figures["mf_vds_mv"] == pytest.approx(120)
+    assert figures["mz_vds_mv"] == pytest.approx(130)
+    assert figures["mr_drain_error_mv"] == pytest.approx(-5)
+    assert figures["mz_excess_pct"] == pytest.approx(2)
+    assert figures["mr_excess_pct"] == pytest.approx(-2)
+
+
+def test_dead_feedback_device_fails():
+    with pytest.raises(MeasureError):
+        baseline_shift.copies(point(feedback=0.0))
+
+
+def test_missing_probe_fails(tmp_path):
+    path = tmp_path / "baseline.txt"
+    path.write_text("v(out) = 0.6\nv(in) = 0.48\n")
+    with pytest.raises(MeasureError):
+        baseline_shift.read_point(str(path))
+
+
+def test_garbled_point_fails(tmp_path):
+    path = tmp_path / "baseline.txt"
+    path.write_text("v(out) = zero\n")
+    with pytest.raises(MeasureError):
+        baseline_shift.read_point(str(path))
+
+
+def test_point_is_read(tmp_path):
+    path = tmp_path / "baseline.txt"
+    path.write_text("\n".join(f"{name} = {value}" for name, value in point().items()) + "\n")
+    assert baseline_shift.read_point(str(path))["v(out)"] == pytest.approx(0.60)
