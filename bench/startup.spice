@@ -1,35 +1,39 @@
-bias start-up from a supply ramp
-.include spice/bias.spice
+bias start-up from a supply ramp, loaded by the front end at codes 0 and 31
+.include spice/channel.spice
 
 * supply ramp, 0 to vdd in 1 us
 vsupply supply 0 pwl(0 0 1u {vdd})
 rsupply supply vdd 1
 vground vss 0 0
 
-* code 7 through kit buffers, inputs tied to the ramping supply or ground
-rhigh vdd codein_high 1k
-rlow codein_low vss 1k
-xbuf0 code0 codein_high vdd vss sg13g2_buf_1
-xbuf1 code1 codein_high vdd vss sg13g2_buf_1
-xbuf2 code2 codein_high vdd vss sg13g2_buf_1
-xbuf3 code3 codein_low vdd vss sg13g2_buf_1
-xbuf4 code4 codein_low vdd vss sg13g2_buf_1
+* static controls through source resistances: inj low, comparator held in reset
+rlow low vss 1k
+rhigh vdd high 1k
+vcal vcal_source 0 1.0
+rcal vcal_source vcal 100
 
-xdut code4 code3 code2 code1 code0 ipre ish ifb vref vcm vth vdd vss bias
+* two front ends, one at code 0 and one at code 31, each with a 2 pF detector
+* the bias outputs reach the preamplifier and the shaper through 0 V sources, so their currents
+* can be read
+xbias0 low low low low low ipre0 ish0 ifb0 vref0 vcm0 vth0 vdd vss bias
+vipre0 ipre0 ipre_load0 0
+vish0 ish0 ish_load0 0
+vifb0 ifb0 ifb_load0 0
+xpre0 in0 out0 pz0 ipre_load0 ifb_load0 vref0 vgs0 vdd vss preamp
+xsh0 pz0 sh0 ish_load0 vcm0 vgs0 vdd vss shaper
+xinj0 low vcal in0 vdd vss inject
+xcmp0 out0 vth0 vcm0 high low q0 vdd vss comparator
+cdet0 in0 vss 2p
 
-* stand-ins for the preamp and shaper diodes
-vipre ipre ipre_load 0
-xpreload ipre_load ipre_load vss vss sg13_lv_nmos w=2u l=1u ng=1
-vish ish ish_load 0
-xshload ish_load ish_load vss vss sg13_lv_nmos w=2u l=1u ng=1
-vifb ifb ifb_load 0
-xfbload ifb_load ifb_load vss vss sg13_lv_nmos w=1u l=4u ng=1
-
-* vref feeds the replica's if, vcm and vth see gates and sampling capacitors
-iref vref vss 0.2u
-cref vref vss 1p
-ccm vcm vss 1p
-cth vth vss 0.1p
+xbias31 high high high high high ipre31 ish31 ifb31 vref31 vcm31 vth31 vdd vss bias
+vipre31 ipre31 ipre_load31 0
+vish31 ish31 ish_load31 0
+vifb31 ifb31 ifb_load31 0
+xpre31 in31 out31 pz31 ipre_load31 ifb_load31 vref31 vgs31 vdd vss preamp
+xsh31 pz31 sh31 ish_load31 vcm31 vgs31 vdd vss shaper
+xinj31 low vcal in31 vdd vss inject
+xcmp31 out31 vth31 vcm31 high low q31 vdd vss comparator
+cdet31 in31 vss 2p
 
 .option method=gear reltol=1e-4
 .tran 5n 8u
@@ -38,27 +42,41 @@ cth vth vss 0.1p
 run
 
 * final values from the last microsecond
-meas tran ipre_end avg i(vipre) from=7u to=8u
-meas tran ish_end avg i(vish) from=7u to=8u
-meas tran ifb_end avg i(vifb) from=7u to=8u
-meas tran vref_end avg v(vref) from=7u to=8u
-meas tran vcm_end avg v(vcm) from=7u to=8u
-meas tran vth_end avg v(vth) from=7u to=8u
-meas tran supply_end avg i(vsupply) from=7u to=8u
+meas tran ipre_end avg i(vipre0) from=7u to=8u
+meas tran ish_end avg i(vish0) from=7u to=8u
+meas tran ifb0_end avg i(vifb0) from=7u to=8u
+meas tran ifb31_end avg i(vifb31) from=7u to=8u
+meas tran vref_end avg v(vref0) from=7u to=8u
+meas tran vcm_end avg v(vcm0) from=7u to=8u
+meas tran vth_end avg v(vth0) from=7u to=8u
+meas tran out0_end avg v(out0) from=7u to=8u
+meas tran out31_end avg v(out31) from=7u to=8u
+meas tran ifbnode_end avg v(ifb31) from=7u to=8u
+meas tran vdd_end avg v(vdd) from=7u to=8u
 
-let ipre_dev = abs(i(vipre) - ipre_end) / abs(ipre_end)
-let ifb_dev = abs(i(vifb) - ifb_end) / abs(ifb_end)
-let vref_dev = abs(v(vref) - vref_end) / abs(vref_end)
-let vcm_dev = abs(v(vcm) - vcm_end) / abs(vcm_end)
+* currents and references within 1 %, the preamplifier outputs within 2 mV
+let ipre_dev = abs(i(vipre0) - ipre_end) / abs(ipre_end)
+let ifb0_dev = abs(i(vifb0) - ifb0_end) / abs(ifb0_end)
+let ifb31_dev = abs(i(vifb31) - ifb31_end) / abs(ifb31_end)
+let vref_dev = abs(v(vref0) - vref_end) / abs(vref_end)
+let vcm_dev = abs(v(vcm0) - vcm_end) / abs(vcm_end)
+let out0_dev = abs(v(out0) - out0_end) / 0.2
+let out31_dev = abs(v(out31) - out31_end) / 0.2
 
-* last time outside the 1 % band, per signal
+* last time outside the band, per signal
 let ipre_last = vecmax((ipre_dev gt 0.01) * time)
-let ifb_last = vecmax((ifb_dev gt 0.01) * time)
+let ifb0_last = vecmax((ifb0_dev gt 0.01) * time)
+let ifb31_last = vecmax((ifb31_dev gt 0.01) * time)
 let vref_last = vecmax((vref_dev gt 0.01) * time)
 let vcm_last = vecmax((vcm_dev gt 0.01) * time)
+let out0_last = vecmax((out0_dev gt 0.01) * time)
+let out31_last = vecmax((out31_dev gt 0.01) * time)
 let last = ipre_last
-if ifb_last gt last
-  let last = ifb_last
+if ifb0_last gt last
+  let last = ifb0_last
+end
+if ifb31_last gt last
+  let last = ifb31_last
 end
 if vref_last gt last
   let last = vref_last
@@ -66,12 +84,21 @@ end
 if vcm_last gt last
   let last = vcm_last
 end
+if out0_last gt last
+  let last = out0_last
+end
+if out31_last gt last
+  let last = out31_last
+end
 
 * a drift in the final window, or a dead reference, means no settling inside the run
 let window = time ge 6u
 let drift = vecmax(ipre_dev * window)
-if vecmax(ifb_dev * window) gt drift
-  let drift = vecmax(ifb_dev * window)
+if vecmax(ifb0_dev * window) gt drift
+  let drift = vecmax(ifb0_dev * window)
+end
+if vecmax(ifb31_dev * window) gt drift
+  let drift = vecmax(ifb31_dev * window)
 end
 if vecmax(vref_dev * window) gt drift
   let drift = vecmax(vref_dev * window)
@@ -79,21 +106,32 @@ end
 if vecmax(vcm_dev * window) gt drift
   let drift = vecmax(vcm_dev * window)
 end
-let alive = (ipre_end gt 1u) and (ifb_end gt 5n) and (vref_end gt 0.3) and (vcm_end gt 0.2)
+if vecmax(out0_dev * window) gt drift
+  let drift = vecmax(out0_dev * window)
+end
+if vecmax(out31_dev * window) gt drift
+  let drift = vecmax(out31_dev * window)
+end
+let alive = (ipre_end gt 1u) and (ifb0_end gt 1n) and (ifb31_end gt 20 * ifb0_end) and (vref_end gt 0.3) and (vcm_end gt 0.2)
 
 let vref_v = vref_end
 let vcm_v = vcm_end
 let vth_mv = (vth_end - vcm_end) * 1000
 let ipre_ua = ipre_end * 1e6
 let ish_ua = ish_end * 1e6
-let ifb_na = ifb_end * 1e9
-let supply_ua = -supply_end * 1e6
-print vref_v vcm_v vth_mv ipre_ua ish_ua ifb_na supply_ua
+let ifb0_na = ifb0_end * 1e9
+let ifb31_na = ifb31_end * 1e9
+let ifb_node_headroom_mv = (vdd_end - ifbnode_end) * 1000
+let baseline_code_mv = (out31_end - out0_end) * 1000
+print vref_v vcm_v vth_mv ipre_ua ish_ua ifb0_na ifb31_na ifb_node_headroom_mv baseline_code_mv
 let ipre_last_us = ipre_last * 1e6
-let ifb_last_us = ifb_last * 1e6
+let ifb0_last_us = ifb0_last * 1e6
+let ifb31_last_us = ifb31_last * 1e6
 let vref_last_us = vref_last * 1e6
 let vcm_last_us = vcm_last * 1e6
-print ipre_last_us ifb_last_us vref_last_us vcm_last_us
+let out0_last_us = out0_last * 1e6
+let out31_last_us = out31_last * 1e6
+print ipre_last_us ifb0_last_us ifb31_last_us vref_last_us vcm_last_us out0_last_us out31_last_us
 
 if (last lt 6u) and (drift lt 0.005) and alive
   let settle_us = last * 1e6
