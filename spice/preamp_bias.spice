@@ -30,12 +30,12 @@ xrtimer vdd timer vss rppd w=0.5u l=700u b=2
 xctimer timer vss cap_cmim w=40u l=40u
 xtimp1 settle timer vdd vdd sg13_lv_pmos w=0.3u l=1u
 xtimn1 settle timer vss vss sg13_lv_nmos w=0.3u l=1u
-xtimp2 settleb settle vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xtimn2 settleb settle vss vss sg13_lv_nmos w=0.3u l=0.13u
+xtimp2 settleb settle vdd vdd sg13_lv_pmos w=0.3u l=4u
+xtimn2 settleb settle vss vss sg13_lv_nmos w=0.3u l=4u
 xbyfoldn bpf settle bpfilt vss sg13_lv_nmos w=1u l=0.13u
 xbyfoldp bpf settleb bpfilt vdd sg13_lv_pmos w=1u l=0.13u
-xbysinkn ibias settle sinkgate vss sg13_lv_nmos w=1u l=0.13u
-xbysinkp ibias settleb sinkgate vdd sg13_lv_pmos w=1u l=0.13u
+xbysinkn ibias settle sinkgate vss sg13_lv_nmos w=0.3u l=0.13u
+xbysinkp ibias settleb sinkgate vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * cascode gate filters; the input cascode gate reaches in through cgd of the input device
 * the pmos cascode gate gets 2.4 pf because cgd of xmpc couples out onto it, and with 0.6 pf the
@@ -67,7 +67,7 @@ xcr rdrain vss cap_cmim w=26u l=26u
 
 * if mirror, followed diode
 xmifb ifb ifgate vss vss sg13_lv_nmos w=0.2u l=20u
-xmfi vdd ifb ifgate vss sg13_lv_nmos w=10u l=1u
+xmfi vdd ifb ifgate vss sg13_lv_nmos w=2u l=1u
 xmbfi ifgate ibias vss vss sg13_lv_nmos w=6u l=1u
 
 * gate filter on the sinks, 50 kohm into about 0.5 pf
