@@ -24,11 +24,12 @@ Blocks
      - Ports
      - Function
    * - preamp
-     - in out pz ibias ifb vref vdd vss
+     - in out pz ibias ifb vref vgs vdd vss
      - NMOS input device (450/0.13 um, 0.9 mA), input cascode, folding PMOS source, cascode
-       branch of 120 uA, Cf, Mf, the replica Mr, eight copies Mz with eight Cf into pz, If sinks
+       branch of 120 uA, Cf, Mf, the replica Mr with its servo, eight copies Mz with eight Cf into
+       pz, If sinks; vgs is an output at the input's DC level
    * - shaper
-     - in out ibias vcm vdd vss
+     - in out ibias vcm vgs vdd vss
      - charge integrator on the pole-zero current, follower, capacitive differentiator with
        pole-zero cancellation and two poles, output pole
    * - bias
@@ -96,14 +97,28 @@ cascode holds the drain of the input device, so its Cgd sees a gain near one.
 
 Mf, Mr and the Mz copies are 8/2 um PMOS devices with their wells on their sources. At this W/L
 they are in weak inversion at the calibrated currents, where a large step decays far faster than
-the small-signal tau_f, and their area gives a 3 sigma Mz/Mf current error of about 5 %. Mr is
-closed as a diode through a PMOS and an NMOS follower whose gate-source drops nearly cancel, so
-Mr stays saturated and the output baseline stays on vref at every code. The NMOS follower runs at
-10 uA, because the step on out couples onto the gate line through ten gate capacitances.
+the small-signal tau_f, and their area gives a 3 sigma Mz/Mf current error of about 5 %.
+
+Mf, Mr and every Mz work with their drains at one voltage, the input's DC level, and so do their
+If sinks. Mf's drain is the input itself. The Mz drains sit on pz, which the shaper's first stage
+holds at vgs. Mr's drain is held at vgs by a servo amplifier of gain 20 whose output drives the
+gate line through a 10 uA NMOS follower, so the baseline stays on vref at every code. vgs comes
+from a replica stack in the bias leaf: a 5/0.13 um copy of the input device at the input's current
+density under a wide copy of the input cascode, which also sets the cascode's gate. The stack
+tracks the input within 2 to 12 mV over the corners. The drain-source voltage of Mf is then 112 mV
+at the slow corner, 154 mV at typical and 213 mV at fast, and the Mz current exceeds eight times
+Mf's by less than 0.4 % at every code and corner (baseline_shift bench).
+
+The folding source is 44 units of 7.5/0.5 um, at an overdrive near 0.17 V, so the output can rise
+150 mV above its baseline at 1.08 V before the folding source or the PMOS cascode leave
+saturation.
 
 The If sinks are strong-inversion NMOS devices (0.2/20 um) behind an rppd and cap_cmim gate
 filter. The folding, sink and cascode gates have filters of their own; without them the bias-line
-noise, multiplied by the mirror ratios, dominated the output noise.
+noise, multiplied by the mirror ratios, dominated the output noise. The folding and sink filters
+settle in about 1 us at the slow corner, too slowly for the first calibration trial, so
+transmission gates short both filter resistors after power-up. An rppd and cap_cmim timer on the
+supply opens them 1.5 us (fast) to 2.2 us (slow) after the start of the supply ramp.
 
 Shaper
 ------
@@ -112,15 +127,22 @@ The pole-zero current from pz, which is N = 8 times the input current, is integr
 first stage. Its leak R1 C1 is slow (about 200 ns), so R1 adds little parallel noise. A follower
 buffers that node, and a capacitive differentiator with gain C3/C4 = 4 cancels the slow pole with
 Rpz C3, adds the two shaping poles and inverts the pulse. An output pole of about 2.5 ns
-band-limits the last amplifier's noise. The amplifiers are PMOS-input five-transistor stages
-biased from the 10 uA on ibias.
+band-limits the last amplifier's noise.
+
+The first stage holds its virtual ground, and so pz, at vgs from the preamplifier, through an
+rppd and cap_cmim filter. The first two amplifiers have NMOS input pairs, because a PMOS pair
+with its tail has no room at that level with a 1.08 V supply. A 100 nA sink on the input lifts
+out1 about 90 mV above the virtual ground, which keeps the first stage's pair in saturation over
+the 0.2 V swing of a 10 fC pulse at the fast corner. The third amplifier is PMOS-input and works
+at vcm. All amplifiers are five-transistor stages biased from the 10 uA on ibias.
 
 Bias
 ----
 
 A constant-gm core with a start-up circuit sets the currents. vref is the Vgs of a replica of the
-input device at the same current density, shifted by an IR drop and buffered, which keeps about
-0.15 V across Mf. vcm is a divider at 0.66 of vref, buffered, and vth is a resistor tap 15 mV
+input device at the same current density, shifted by an IR drop and buffered, which keeps 0.11 to
+0.21 V across Mf. The vref follower runs a 24 uA tail, because If leaves vref through Mr and
+the follower's gm sets how far the baseline moves with the code. vcm is a divider at 0.66 of vref, buffered, and vth is a resistor tap 15 mV
 above vcm, so the comparator's threshold is made on chip and moves with vcm. The DAC sources
 If = I_lsb (code + 1) from binary groups of one PMOS unit, steered so that every unit stays on.
 
@@ -192,8 +214,20 @@ Benches
    * - shaper_loop
      - ``bench/shaper_loop.py``: the same for each shaper amplifier at its inverting input.
    * - startup
-     - ``bench/startup.spice``: the bias block from a 0 V supply ramp; settle_us is the time until
-       ipre, ifb, vref and vcm stay within 1 % of their final values.
+     - ``bench/startup.spice``: two bias blocks from a 0 V supply ramp, each loaded by its own
+       preamplifier, shaper, injection and comparator with a 2 pF detector, one at code 0 and one
+       at code 31. settle_us is the time until ipre, ifb at both codes, vref and vcm stay within
+       1 % of their final values and the preamplifier output at code 31 within 2 mV. The output
+       at code 0 slews at a few nA and is printed, not timed.
+   * - baseline_shift
+     - ``bench/baseline_shift.py``: the front end held at every code from 4 to 31 with a 2 pF
+       detector. baseline_shift_mv is the largest change of the preamplifier's output baseline
+       between two codes. The drain voltages of Mf and the Mz copies, Mr's drain error and the
+       current excess of Mr and the copies over Mf are printed at codes 4 and 31.
+   * - followers
+     - ``bench/followers.py``: loop gain by double injection of the replica servo loop (broken at
+       the servo's input on Mr's drain, codes 0 and 31) and of the vref and vcm followers (broken
+       at the gate of the follower's feedback device, code 31).
    * - logic
      - ``bench/logic.py``: the controller's self-checking testbench and its reset test in Icarus.
 

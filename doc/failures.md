@@ -24,7 +24,51 @@ device's 200 fF Cgd saw a gain of about 8. Fix: an NMOS cascode on the input dev
 code 16, so every trial failed. The decay that the search times is only fast enough near weak
 inversion. Fix: the feedback devices were widened to 4/8 um, which also lowers their mismatch.
 
+**Mr and the Mz copies drew other currents than Mf.** With pz at vcm and Mr's drain set by the
+follower chain, the three kinds of device and their sinks worked at three drain voltages. At the
+slow corner Mf had 74 mV across it and each Mz 183 mV, so the copies carried 3.8 % more than N
+times Mf's current, and at typical, code 31, Mr's sink at 0.2 V was near triode and Mr carried
+168 nA against Mf's 191 nA. The vref follower lost 24 to 37 mV to its load and moved with If by
+2.7 mV over the codes. Fix: Mf, Mr, the Mz copies and their sinks at one drain voltage (vgs, the
+input's DC level): the shaper's first stage holds pz at vgs, a servo amplifier holds Mr's drain
+there, and the vref follower's tail went from 6 to 24 uA. The copies now carry within 0.4 % of
+Mf, Mr within 1.7 %, and the baseline moves by at most 0.54 mV over codes 4 to 31.
+
+**No room for the 20 fC step at 1.08 V.** The folding source ran at 0.28 V of overdrive and sat
+at the edge of triode at the slow corner (0.235 V across it), and the output could not rise far
+above 0.68 V. Fix: folding units of 7.5/0.5 um instead of 3/0.5 um (overdrive near 0.17 V). At
+1.08 V the 20 fC peak over 20 times the 1 fC peak is now the same as at 1.3 V (0.91 at code 12
+in a static run), where it was 0.894 against 0.905 before.
+
+**Input device in triode after the folding reference was widened.** The input cascode's bias
+source mirrors the folding reference, whose gate voltage fell with the wider diode, and the input
+device's drain dropped to 34 mV at the slow corner. Fix: the cascode bias source scaled with the
+reference, and then made the replica stack that gives vgs.
+
+**vgs from the bias block's replica missed the input by up to 30 mV.** The bias block's replica
+is a diode at a fixed current, while the input device's drain sits 0.15 to 0.5 V from ground
+over the corners and the short device's DIBL moves its Vgs with it. Fix: vgs comes from a copy of
+the input device at its current density under a copy of the input cascode, fed from the folding
+reference, in the preamplifier's bias leaf.
+
+**Replica servo without gain.** The first servo amplifier had a 51 kOhm load resistor at
+2.5 uA a side, a gain of about 2, and Mr's drain moved 150 mV over the codes. Fix: 137 kOhm at
+10 uA a side, a gain near 20 (8 mV over the codes).
+
+**Falling baseline at the first trial at the slow corner.** The wider folding source added about
+1.2 pF of gate to the 2.4 pF folding filter, and the folding and sink filters settled in about
+1 us at the slow corner. The input level followed them at 17 mV/us at 3 us, which drew about
+30 nA through Mf onto the 2 pF detector and held the output 13 mV high, so the first trial at
+code 16 passed and the confirming trial failed. Fix: transmission gates across both filter
+resistors, opened by a supply-driven rppd and cap_cmim timer about 2 us after the ramp starts.
+
 ## Shaper
+
+**NMOS first stage out of swing at the fast corner.** With its virtual ground at vgs (0.37 V at
+fast), the first stage's output swung down to 0.23 V for 10 fC, 68 mV above the pair's tail, and
+the gain fell to 6.2 mV/fC with a return of 1.2 %. Fix: a 100 nA sink on the stage's input lifts
+its output through R1, and Rpz was lengthened from 172 to 185 um to centre the return over the
+corners (gain 7.7 mV/fC and return 0.35 % at fast).
 
 **Peaking 29.3 ns at tt and 33 ns at slow in the first cut.** The first stage sees 1.3 pF at its
 virtual ground, so its feedback factor is about 0.15 and its crossover 43 to 50 MHz, which adds
@@ -59,6 +103,17 @@ narrow-width effect. Fix: the diode is built from 100 of the same units.
 
 **settle_us printed as 0.** ngspice's `vector(a, b, c)` builds an index vector, so `vecmax` of it
 is no maximum. Fix: the deck takes the maximum with explicit comparisons.
+
+**Follower loop gain read as -0.6 dB.** The vref follower was first broken at the gate of its
+output device, which leaves the diode-connected feedback device as a second path, so no
+crossing was found. Fix: the bench moves that device's drain onto its own net in the copy and
+breaks the loop at its gate.
+
+**Start-up at the slow corner takes 2.3 us with the real loads.** With the bias loaded by the
+front end at codes 0 and 31, ifb at code 0 (2.8 nA) leaves its 1 % band once more when the
+start-up bypass opens at 2.2 us, and the output at code 31 needs the bypass until about 2 us.
+An earlier timer (1.7 us at slow) left the filters unsettled and the output settled only at
+3.5 us, and smaller switches did not remove the step on ifb. This stays open.
 
 ## Comparator and injection
 
@@ -127,7 +182,9 @@ to 31. vref tracks the input device's Vgs, but its IR shift falls to 0.63 of its
 slow, because a constant-gm current times the same resistor goes as 1/R. A larger shift does not
 fit either: with the folding source's 0.28 V overdrive the fold node sits near 0.78 V at 1.08 V,
 so the output cannot rise far above 0.68 V. The input stage needs a lower Vgs or less headroom in
-the folding stack before the slow corner can close.
+the folding stack before the slow corner can close. The entries under Preamplifier on the
+drain voltages of the copies, the folding headroom and the first trial at the slow corner give
+the fixes, with which the slow corner calibrates (code 16, tau_f 105 ns).
 
 **The enc bench read nonsense on a moving operating point.** While the channel oscillated, .noise
 ran about a point that was no steady state, and the device terms added up to about 1000 times the
