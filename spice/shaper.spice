@@ -52,6 +52,11 @@ xwire1 out1 vss cparasitic c=20f
 xamp2 out1 sum2 out2 ibias vdd vss shaper_ota_n wpair=30u npair=4 lpair=0.5u wload=8u lload=1u ntail=5
 xfb2 out2 sum2 vss rppd w=0.5u l=5u b=0
 
+* tail filter of the third amplifier
+* its pair runs about 8 % apart, so the bias line's noise on its tail reaches the output
+xrpbias pbias pbiasfilt vss rppd w=0.5u l=2000u b=10
+xcpbias vdd pbiasfilt cap_cmim w=30u l=30u
+
 * differentiator with pole-zero cancellation and two poles
 * gain c3/c4 = 4 at the output of a noiseless capacitive divider ahead of r4 and amp3.
 * rpz c3 is trimmed 40 % above r1 c1 for the finite gain of amp1, which centres the return
@@ -61,7 +66,7 @@ xc3 p2 sum3 cap_cmim w=31.6u l=31.6u
 xrpz p2 sum3 vss rppd w=0.5u l=185u b=0
 xr4 sum3 o3 vss rppd w=0.5u l=34u b=0
 xc4 sum3 o3 cap_cmim w=15.8u l=15.8u
-xamp3 vcm sum3 o3 pbias vdd vss shaper_ota wpair=60u npair=6 lpair=0.5u wload=2u lload=2u ntail=7
+xamp3 vcm sum3 o3 pbiasfilt vdd vss shaper_ota wpair=60u npair=6 lpair=0.5u wload=2u lload=2u ntail=7
 
 * output pole
 * about 2.5 ns, band-limits the wideband noise of amp3 with 2 pf of kt/c
