@@ -14,19 +14,19 @@ xmdv vgs vgs vss vss sg13_lv_nmos w=5u l=0.13u
 xmbnc vbnc bpf vdd vdd sg13_lv_pmos w=1.875u l=0.5u
 xmdnc vbnc vbnc vss vss sg13_lv_nmos w=0.5u l=2u
 
-* gate filters on the 44x and 12x mirrors, about 2 mohm and 2.4 pf; without them the mirror
+* gate filters on the 44x and 12x mirrors, about 600 kohm and 2.4 pf; without them the mirror
 * noise, multiplied by the ratio, reads about 10 times the input device at the output. above
-* the corner the density falls only as 1/f, so the resistors are long for a corner near 30 khz
-xrfold bpf bpfilt vss rppd w=0.5u l=4000u b=20
+* the corner the density falls only as 1/f, so the corner is kept near 70 khz
+xrfold bpf bpfilt vss rppd w=0.5u l=1200u b=6
 xcfold vdd bpfilt cap_cmim w=40u l=40u
-xrsink ibias sinkgate vss rppd w=0.5u l=4000u b=20
+xrsink ibias sinkgate vss rppd w=0.5u l=1200u b=6
 xcsink sinkgate vss cap_cmim w=40u l=40u
 
 * start-up bypass of the two mirror filters and the input cascode's filter
 * the filters settle in about 1 us at the slow corner, and the input level that follows them
 * drags about 30 na through mf onto the 2 pf detector, so the first trial saw a falling baseline.
 * the switches short the resistors until the timer, an rppd and cap_cmim charged from the
-* supply, crosses the inverter threshold about 1.5 us after the supply is up
+* supply, crosses the inverter threshold 1.5 us (fast) to 2.2 us (slow) after the ramp starts
 xrtimer vdd timer vss rppd w=0.5u l=700u b=2
 xctimer timer vss cap_cmim w=40u l=40u
 xtimp1 settle timer vdd vdd sg13_lv_pmos w=0.3u l=1u
@@ -37,8 +37,8 @@ xbyfoldn bpf settle bpfilt vss sg13_lv_nmos w=1u l=0.13u
 xbyfoldp bpf settleb bpfilt vdd sg13_lv_pmos w=1u l=0.13u
 xbysinkn ibias settle sinkgate vss sg13_lv_nmos w=0.3u l=0.13u
 xbysinkp ibias settleb sinkgate vdd sg13_lv_pmos w=0.3u l=0.13u
-xbycascn vbc settle vbcfilt vss sg13_lv_nmos w=0.3u l=0.13u
-xbycascp vbc settleb vbcfilt vdd sg13_lv_pmos w=0.3u l=0.13u
+xbycascn vbc settle vbcfilt vss sg13_lv_nmos w=1u l=0.13u
+xbycascp vbc settleb vbcfilt vdd sg13_lv_pmos w=1u l=0.13u
 
 * cascode gate filters; the input cascode gate reaches in through cgd of the input device
 * the pmos cascode gate gets 2.4 pf because cgd of xmpc couples out onto it, and with 0.6 pf the

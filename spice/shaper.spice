@@ -54,7 +54,7 @@ xfb2 out2 sum2 vss rppd w=0.5u l=5u b=0
 
 * tail filter of the third amplifier
 * its pair runs about 8 % apart, so the bias line's noise on its tail reaches the output
-xrpbias pbias pbiasfilt vss rppd w=0.5u l=2000u b=10
+xrpbias pbias pbiasfilt vss rppd w=0.5u l=600u b=3
 xcpbias vdd pbiasfilt cap_cmim w=30u l=30u
 
 * differentiator with pole-zero cancellation and two poles
