@@ -28,7 +28,7 @@ NOISE_SWEEP = "dec 30 1e3 5e9"
 GROUPS = [
     ("input", r"^xpre\.xcore\.xmin$"),
     ("folding", r"^xpre\.xcore\.xmfold$"),
-    ("feedback", r"^xpre\.(xcore\.(xmf|xmr|xmz\d+|xsin|xsr|xsz\d+)|xbias\.(xmifb|xmfi|xmbfi|xrfilt|xmfr|xmbfr|xmsr|xmbsr))\b"),
+    ("feedback", r"^xpre\.(xcore\.(xmf|xmr|xmz\d+|xsin|xsr|xsz\d+)|xbias\.(xmifb|xmfi|xmbfi|xrfilt|xmfr|xmbfr|xsvtail|xsvp|xsvn|xsvmir|xsvout|xrservo))\b"),
     ("shaper", r"^xsh\."),
 ]
 

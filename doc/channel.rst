@@ -115,10 +115,11 @@ saturation.
 
 The If sinks are strong-inversion NMOS devices (0.2/20 um) behind an rppd and cap_cmim gate
 filter. The folding, sink and cascode gates have filters of their own; without them the bias-line
-noise, multiplied by the mirror ratios, dominated the output noise. The folding and sink filters
-settle in about 1 us at the slow corner, too slowly for the first calibration trial, so
-transmission gates short both filter resistors after power-up. An rppd and cap_cmim timer on the
-supply opens them 1.5 us (fast) to 2.2 us (slow) after the start of the supply ramp.
+noise, multiplied by the mirror ratios, dominated the output noise. The folding and sink mirror
+filters (about 600 kOhm and 2.4 pF) and the input cascode's filter (about 1 MOhm and 1.35 pF)
+settle far too slowly for the first calibration trial, so transmission gates short their
+resistors after power-up. An rppd and cap_cmim timer on the supply opens them 1.5 us (fast) to
+2.2 us (slow) after the start of the supply ramp.
 
 Shaper
 ------
@@ -134,7 +135,9 @@ rppd and cap_cmim filter. The first two amplifiers have NMOS input pairs, becaus
 with its tail has no room at that level with a 1.08 V supply. A 100 nA sink on the input lifts
 out1 about 90 mV above the virtual ground, which keeps the first stage's pair in saturation over
 the 0.2 V swing of a 10 fC pulse at the fast corner. The third amplifier is PMOS-input and works
-at vcm. All amplifiers are five-transistor stages biased from the 10 uA on ibias.
+at vcm. Its pair runs about 8 % apart at the fast corner, so the noise of its tail current reaches
+the output, and its tail gate has an rppd and cap_cmim filter of about 0.3 us. All amplifiers are
+five-transistor stages biased from the 10 uA on ibias.
 
 Bias
 ----

@@ -86,6 +86,16 @@ of the slow integrator pole in that stage and an output pole. The estimate is no
 equal to the integrator's, but the finite gain of the first amplifier makes the real pole slower.
 Fix: the cancelling resistor was lengthened by about 30 %.
 
+**ENC of 502 e- at the fast corner after the first shaper stages became NMOS-input.** The
+largest terms were the constant-gm core and the shaper's own bias diodes, which reach the output
+through the tail of the third amplifier, whose pair runs about 8 % apart. Fix: an rppd and
+cap_cmim filter on that tail gate, and a longer filter on the input cascode's gate (1 MOhm,
+behind the start-up bypass). The estimate fell to 313 e- at fast. Mirror filters ten times longer
+(2 MOhm) gave no further gain at typical (280 against 277 e- at 600 kOhm) and slowed the start-up,
+so 600 kOhm was kept. A first tail filter of 1 MOhm held the third amplifier starved from the
+supply ramp until the test pulses at the slow corner (peaking 55.8 ns, 4.3 mV/fC); the filter
+is now about 0.3 us.
+
 ## Bias
 
 **vref below 0.5 V.** The first replica of the input device (L = 0.5 um) gave Vgs + 0.15 V of
