@@ -1,4 +1,4 @@
-* preamplifier bias: mirrors, gate filters, replica followers and the if mirror
+* preamplifier bias: mirrors, filters, replicas and the if mirror
 
 .subckt preamp_bias ibias ifb vgs gate rdrain bpfilt vbcfilt vbpcfilt vbncfilt sinkgate ifsink vdd vss
 

@@ -7,7 +7,7 @@ xmin d1 in vss vss sg13_lv_nmos w=450u l=0.13u ng=90
 * input cascode keeps the miller gain on cgd near one
 xmic fold vbcfilt d1 vss sg13_lv_nmos w=200u l=0.13u ng=40
 
-* folding source: 1.02 ma, overdrive about 0.17 v, so the output can rise 0.15 v above the
+* folding source: 1.1 ma, overdrive about 0.17 v, so the output can rise 0.15 v above the
 * baseline at 1.08 v; gm about 0.6 of the input
 xmfold fold bpfilt vdd vdd sg13_lv_pmos w=7.5u l=0.5u m=44
 
