@@ -208,8 +208,8 @@ Benches
        and runs .noise at sh_out. The ENC is the integrated output noise over the peak output of
        one electron, from a 1 fC step through the same test capacitor. It is a .noise estimate.
        One term is printed for each device group: input device, folding source, feedback (Mf,
-       Mr, Mz, the If sinks and mirror, and the replica servo), shaper and other (bias block, cascodes and
-       bias lines).
+       Mr, Mz, the If sinks and mirror, and the replica servo), shaper and other (bias block,
+       cascodes and bias lines).
    * - loop
      - ``bench/loop.py``: loop gain of the preamplifier by double injection at the gate lead of
        the input device, on a copy of the netlist, with the shaper, comparator and injection
