@@ -96,6 +96,13 @@ so 600 kOhm was kept. A first tail filter of 1 MOhm held the third amplifier sta
 supply ramp until the test pulses at the slow corner (peaking 55.8 ns, 4.3 mV/fC); the filter
 is now about 0.3 us.
 
+**Peaking of 34.6 ns at the slow corner.** With the equal-drain changes the channel calibrates
+at every corner and peaks at 25.8 ns (typical), 34.6 ns (slow) and 24.0 ns (fast). The spread
+from fast to slow, 10.6 ns, is wider than the 10 ns window, so no recentring alone can close it.
+Doubling the third amplifier's tail (70 to 140 uA) moved every corner by about 4 ns (static runs:
+30.6, 23.4 and 20.2 ns with R2 and R4 5 % longer) but left the spread at 10.4 ns, so the spread
+is not that amplifier's bandwidth; the change was withdrawn. The row stays open.
+
 ## Bias
 
 **vref below 0.5 V.** The first replica of the input device (L = 0.5 um) gave Vgs + 0.15 V of
