@@ -230,3 +230,14 @@ as full scale. The first ENC figures (392 e- at tt, 454 e- at fast) were therefo
 190 nA. Fix: the static controls are driven through 1 kOhm source resistances, the operating
 point then converges directly, and the benches refuse an operating point whose code lines are
 not at the requested levels.
+
+**Four of thirty mismatch samples do not calibrate after the equal-drain changes.** Every slow
+sample now calibrates (codes 11 to 24). At the fast corner, samples 1, 5 and 8 end at codes 9 to
+12 with tau_f of 38, 36 and 50 ns, under the 50 ns window: their comparator decides at 4 to 5 mV
+above the baseline instead of about 14 mV, and near the result the output at the decision changes
+by only about 1 mV a code. Sample 1 at fast and sample 5 at typical also end with fail high,
+because the search's last trial and the confirming trial at the same code see the same output
+to 0.1 mV (4.5 and 9.9 mV) and the comparator decides them differently. The cause lies in the
+comparator's threshold spread against the slow change of the decision voltage with the code; it
+stays open.
+
