@@ -105,8 +105,8 @@ holds at vgs. Mr's drain is held at vgs by a servo amplifier of gain 20 whose ou
 gate line through a 10 uA NMOS follower, so the baseline stays on vref at every code. vgs comes
 from a replica stack in the bias leaf: a 5/0.13 um copy of the input device at the input's current
 density under a wide copy of the input cascode, which also sets the cascode's gate. The stack
-tracks the input within 2 to 12 mV over the corners. The drain-source voltage of Mf is then 112 mV
-at the slow corner, 154 mV at typical and 213 mV at fast, and the Mz current exceeds eight times
+tracks the input within 12 mV over the corners. The drain-source voltage of Mf is then 112 mV
+at the slow corner, 155 mV at typical and 216 mV at fast, and the Mz current exceeds eight times
 Mf's by less than 0.4 % at every code and corner (baseline_shift bench).
 
 The folding source is 44 units of 7.5/0.5 um, at an overdrive near 0.17 V, so the output can rise
