@@ -1,50 +1,76 @@
-* preamplifier bias: mirrors, gate filters, replica followers and the if mirror
+* preamplifier bias: mirrors, filters, replicas and the if mirror
 
-.subckt preamp_bias ibias ifb gate rdrain bpfilt vbcfilt vbpcfilt vbncfilt sinkgate ifsink vdd vss
+.subckt preamp_bias ibias ifb vgs gate rdrain bpfilt vbcfilt vbpcfilt vbncfilt sinkgate ifsink vdd vss
 
 * bias from ibias
 xmb ibias ibias vss vss sg13_lv_nmos w=20u l=1u ng=4
 xmbf bpf ibias vss vss sg13_lv_nmos w=20u l=1u ng=4 m=2
-xmbp bpf bpf vdd vdd sg13_lv_pmos w=3u l=0.5u
+xmbp bpf bpf vdd vdd sg13_lv_pmos w=7.5u l=0.5u
 xmbpc vbpc ibias vss vss sg13_lv_nmos w=10u l=1u ng=2
-xmdpc vbpc vbpc vdd vdd sg13_lv_pmos w=0.4u l=0.85u
-xmbc vbc bpf vdd vdd sg13_lv_pmos w=0.75u l=0.5u
-xmdc vbc vbc vss vss sg13_lv_nmos w=0.5u l=4u
-xmbnc vbnc bpf vdd vdd sg13_lv_pmos w=0.75u l=0.5u
+xmdpc vbpc vbpc vdd vdd sg13_lv_pmos w=0.5u l=0.85u
+xmbc vbc bpf vdd vdd sg13_lv_pmos w=3.28u l=0.5u
+xmdc vbc vbc vgs vss sg13_lv_nmos w=8.8u l=0.13u ng=2
+xmdv vgs vgs vss vss sg13_lv_nmos w=5u l=0.13u
+xmbnc vbnc bpf vdd vdd sg13_lv_pmos w=1.875u l=0.5u
 xmdnc vbnc vbnc vss vss sg13_lv_nmos w=0.5u l=2u
 
-* gate filters on the 44x and 12x mirrors, about 200 kohm and 2.4 pf; without them the mirror
-* noise, multiplied by the ratio, reads about 10 times the input device at the output
-xrfold bpf bpfilt vss rppd w=0.5u l=400u
+* gate filters on the 44x and 12x mirrors, about 600 kohm and 2.4 pf; without them the mirror
+* noise, multiplied by the ratio, reads about 10 times the input device at the output. above
+* the corner the density falls only as 1/f, so the corner is kept near 70 khz
+xrfold bpf bpfilt vss rppd w=0.5u l=1200u b=6
 xcfold vdd bpfilt cap_cmim w=40u l=40u
-xrsink ibias sinkgate vss rppd w=0.5u l=400u
+xrsink ibias sinkgate vss rppd w=0.5u l=1200u b=6
 xcsink sinkgate vss cap_cmim w=40u l=40u
+
+* start-up bypass of the two mirror filters and the input cascode's filter
+* the filters settle in about 1 us at the slow corner, and the input level that follows them
+* drags about 30 na through mf onto the 2 pf detector, so the first trial saw a falling baseline.
+* the switches short the resistors until the timer, an rppd and cap_cmim charged from the
+* supply, crosses the inverter threshold 1.5 us (fast) to 2.2 us (slow) after the ramp starts
+xrtimer vdd timer vss rppd w=0.5u l=700u b=2
+xctimer timer vss cap_cmim w=40u l=40u
+xtimp1 settle timer vdd vdd sg13_lv_pmos w=0.3u l=1u
+xtimn1 settle timer vss vss sg13_lv_nmos w=0.3u l=1u
+xtimp2 settleb settle vdd vdd sg13_lv_pmos w=0.3u l=4u
+xtimn2 settleb settle vss vss sg13_lv_nmos w=0.3u l=4u
+xbyfoldn bpf settle bpfilt vss sg13_lv_nmos w=1u l=0.13u
+xbyfoldp bpf settleb bpfilt vdd sg13_lv_pmos w=1u l=0.13u
+xbysinkn ibias settle sinkgate vss sg13_lv_nmos w=0.3u l=0.13u
+xbysinkp ibias settleb sinkgate vdd sg13_lv_pmos w=0.3u l=0.13u
+xbycascn vbc settle vbcfilt vss sg13_lv_nmos w=1u l=0.13u
+xbycascp vbc settleb vbcfilt vdd sg13_lv_pmos w=1u l=0.13u
 
 * cascode gate filters; the input cascode gate reaches in through cgd of the input device
 * the pmos cascode gate gets 2.4 pf because cgd of xmpc couples out onto it, and with 0.6 pf the
 * cascode lost a third of its output resistance at a few mhz (charge collection fell by 2 %)
-xrbc vbc vbcfilt vss rppd w=0.5u l=200u
+xrbc vbc vbcfilt vss rppd w=0.5u l=2000u b=10
 xcbc vbcfilt vss cap_cmim w=30u l=30u
 xrbpc vbpc vbpcfilt vss rppd w=0.5u l=200u
 xcbpc vdd vbpcfilt cap_cmim w=40u l=40u
 xrbnc vbnc vbncfilt vss rppd w=0.5u l=200u
 xcbnc vbncfilt vss cap_cmim w=20u l=20u
 
-* replica followers
-* the diode loop of mr closes through a pmos and an nmos follower whose gate-source drops nearly
-* cancel, so mr stays saturated and the baseline stays on vref at every code. the nmos follower
-* runs at 10 ua, because it must hold the gate line against the step that out couples onto it
-xmsr shift rdrain vss shift sg13_lv_pmos w=20u l=0.5u
-xmbsr shift bpfilt vdd vdd sg13_lv_pmos w=0.75u l=1u
+* replica servo
+* a low-gain amplifier holds mr's drain at vgs, the input's own dc level, so that mr, mf and the
+* mz copies and their sinks all see the same drain voltages. rservo sets the gain near 20, which
+* keeps its pole above the loop's crossover and the level error over the codes under 10 mv
+xsvtail svtail ibias vss vss sg13_lv_nmos w=40u l=1u ng=8
+xsvp svmir rdrain svtail vss sg13_lv_nmos w=40u l=1u ng=4
+xsvn shift vgs svtail vss sg13_lv_nmos w=40u l=1u ng=4
+xsvmir svmir svmir vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xsvout shift svmir vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xrservo shift svmir vss rppd w=0.5u l=270u b=0
+
+* gate line driver, 10 ua, because the step on out couples onto the gate line through ten gates
 xmfr vdd shift gate vss sg13_lv_nmos w=6u l=0.5u
 xmbfr gate ibias vss vss sg13_lv_nmos w=20u l=1u
 
-* dominant pole of the replica loop, sized for the highest code
-xcr rdrain vss cap_cmim w=3u l=3u
+* dominant pole of the replica loop, sized for the highest code at the fast corner
+xcr rdrain vss cap_cmim w=26u l=26u
 
 * if mirror, followed diode
 xmifb ifb ifgate vss vss sg13_lv_nmos w=0.2u l=20u
-xmfi vdd ifb ifgate vss sg13_lv_nmos w=10u l=1u
+xmfi vdd ifb ifgate vss sg13_lv_nmos w=2u l=1u
 xmbfi ifgate ibias vss vss sg13_lv_nmos w=6u l=1u
 
 * gate filter on the sinks, 50 kohm into about 0.5 pf

@@ -11,35 +11,62 @@ xdiode mir mir vss vss sg13_lv_nmos w={wload} l={lload} ng=1
 xsink out mir vss vss sg13_lv_nmos w={wload} l={lload} ng=1
 .ends shaper_ota
 
-.subckt shaper in out ibias vcm vdd vss
+.subckt shaper_ota_n inp inn out nbias vdd vss wpair=80u npair=8 lpair=0.4u wload=15u lload=1u ntail=14
+* nmos pair for inputs near the preamplifier input's dc level, where a pmos tail has no room at 1.08 v
+xtail tail nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 m={ntail}
+xinp mir inp tail vss sg13_lv_nmos w={wpair} l={lpair} ng={npair}
+xinn out inn tail vss sg13_lv_nmos w={wpair} l={lpair} ng={npair}
+
+* pmos mirror
+xdiode mir mir vdd vdd sg13_lv_pmos w={wload} l={lload} ng=1
+xsink out mir vdd vdd sg13_lv_pmos w={wload} l={lload} ng=1
+.ends shaper_ota_n
+
+.subckt shaper in out ibias vcm vgs vdd vss
 
 * bias, 10 ua units
 xbiasdiode ibias ibias vss vss sg13_lv_nmos w=2u l=1u ng=1
 xbiasmirror pbias ibias vss vss sg13_lv_nmos w=2u l=1u ng=1
 xpdiode pbias pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 
+* reference of the first two stages
+* pz, and so the drains of the mz copies, must sit at the input's dc level, so the first stage
+* holds its virtual ground at vgs. the filter keeps the reference's noise out of the band
+xrvgs vgs vgsfilt vss rppd w=0.5u l=400u b=0
+xcvgs vgsfilt vss cap_cmim w=30u l=30u
+
 * charge integrator
+* the sink draws about 100 na through r1, which lifts out1 about 90 mv above its virtual
+* ground. the 10 fc pulse swings out1 down by about 0.2 v, and without the lift the nmos pair
+* of amp1 runs out of drain voltage at the fast corner
+xlift in ibias vss vss sg13_lv_nmos w=0.4u l=20u
 * the leak is slow (r1 c1 about 200 ns) so that r1 adds little parallel noise, and the
 * differentiator below cancels its pole. c1 230 ff puts 10 fc at about 0.22 v below vcm.
 xlead1 in sum1 vss rppd w=4u l=0.5u b=0
-xamp1 vcm sum1 out1 pbias vdd vss shaper_ota wpair=80u npair=8 lpair=0.4u wload=15u lload=1u ntail=14
+xamp1 vgsfilt sum1 out1 ibias vdd vss shaper_ota_n wpair=80u npair=8 lpair=0.4u wload=15u lload=1u ntail=14
 xr1 out1 in vss rppd w=0.5u l=853u b=0
 xc1 out1 in cap_cmim w=12.4u l=12.4u
 xwire1 out1 vss cparasitic c=20f
 
 * follower, keeps the differentiator off out1
-xamp2 out1 sum2 out2 pbias vdd vss shaper_ota wpair=30u npair=4 lpair=0.5u wload=8u lload=1u ntail=5
+xamp2 out1 sum2 out2 ibias vdd vss shaper_ota_n wpair=30u npair=4 lpair=0.5u wload=8u lload=1u ntail=5
 xfb2 out2 sum2 vss rppd w=0.5u l=5u b=0
+
+* tail filter of the third amplifier
+* its pair runs about 8 % apart, so the bias line's noise on its tail reaches the output
+xrpbias pbias pbiasfilt vss rppd w=0.5u l=600u b=3
+xcpbias vdd pbiasfilt cap_cmim w=30u l=30u
 
 * differentiator with pole-zero cancellation and two poles
 * gain c3/c4 = 4 at the output of a noiseless capacitive divider ahead of r4 and amp3.
-* rpz c3 is trimmed 30 % above r1 c1 for the finite gain of amp1 (return within 0.3 %).
+* rpz c3 is trimmed 40 % above r1 c1 for the finite gain of amp1, which centres the return
+* over the corners (-0.5 % slow, 0.0 % typical, +0.35 % fast).
 xr2 out2 p2 vss rppd w=1u l=16.5u b=0
 xc3 p2 sum3 cap_cmim w=31.6u l=31.6u
-xrpz p2 sum3 vss rppd w=0.5u l=172u b=0
+xrpz p2 sum3 vss rppd w=0.5u l=185u b=0
 xr4 sum3 o3 vss rppd w=0.5u l=34u b=0
 xc4 sum3 o3 cap_cmim w=15.8u l=15.8u
-xamp3 vcm sum3 o3 pbias vdd vss shaper_ota wpair=60u npair=6 lpair=0.5u wload=2u lload=2u ntail=7
+xamp3 vcm sum3 o3 pbiasfilt vdd vss shaper_ota wpair=60u npair=6 lpair=0.5u wload=2u lload=2u ntail=7
 
 * output pole
 * about 2.5 ns, band-limits the wideband noise of amp3 with 2 pf of kt/c
