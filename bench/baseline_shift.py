@@ -16,19 +16,50 @@ from measure import MeasureError
 FIRST_CODE = 4
 LAST_CODE = 31
 DEVICE = "@n.xfront.xpre.xcore.{}.nsg13_lv_pmos[ids]"
-PROBES = ["v(out)", "v(in)", "v(xfront.pz)", "v(xfront.xpre.rdrain)", DEVICE.format("xmf"),
-          DEVICE.format("xmr")] + [DEVICE.format(f"xmz{index}") for index in range(1, 9)]
+VOLTAGES = ["v(out)", "v(in)", "v(xfront.pz)", "v(xfront.xpre.rdrain)"]
+COPIES = 8
 
 
-def code_lines(code, supply):
+def feedback_devices(netlist):
+    """Instance names of mf, mr and the mz copies in the core, found by their nets.
+
+    They are the PMOS devices on the gate line whose other channel terminal is in, rdrain or pz;
+    an extracted core renames them and may swap a drain with its source.
+    """
+    found = {"mf": [], "mr": [], "mz": []}
+    roles = {"in": "mf", "rdrain": "mr", "pz": "mz"}
+    inside = False
+    for line in loopgain.logical_lines(netlist):
+        words = line.lower().split()
+        if words[:2] == [".subckt", "preamp_core"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and len(words) > 5 and words[5] == "sg13_lv_pmos" and words[2] == "gate":
+            for net in (words[1], words[3]):
+                if net in roles:
+                    found[roles[net]].append(words[0])
+    counts = {"mf": 1, "mr": 1, "mz": COPIES}
+    for role, count in counts.items():
+        if len(found[role]) != count:
+            raise MeasureError(f"found {len(found[role])} {role} devices in the core, expected {count}")
+    return found
+
+
+def probes(devices):
+    names = devices["mf"] + devices["mr"] + devices["mz"]
+    return VOLTAGES + [DEVICE.format(name) for name in names]
+
+
+def code_lines(code, supply, probe_list):
     lines = [f"alter vcode{bit} dc = {supply * ((code >> bit) & 1):g}" for bit in range(5)]
     lines.append("op")
     lines.append(harness.OPERATING_POINT[0].replace("operating_point.txt", f"code_{code:02d}/operating_point.txt"))
-    lines.append(f"print {' '.join(PROBES)} > code_{code:02d}/baseline.txt")
+    lines.append(f"print {' '.join(probe_list)} > code_{code:02d}/baseline.txt")
     return lines
 
 
-def read_point(path):
+def read_point(path, probe_list):
     values = {}
     try:
         with open(path) as handle:
@@ -38,7 +69,7 @@ def read_point(path):
                     values[words[0].strip()] = float(words[1])
     except (OSError, ValueError) as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
-    missing = [name for name in PROBES if name not in values]
+    missing = [name for name in probe_list if name not in values]
     if missing:
         raise MeasureError(f"{path} lacks {' '.join(missing)}")
     return values
@@ -53,18 +84,23 @@ def shift(baselines):
     return 1000 * (baselines[high] - baselines[low]), low, high
 
 
-def copies(point):
-    """Drain voltages of mf and the mz copies, and how far mr and the copies stray from mf."""
-    feedback = point[DEVICE.format("xmf")]
+def copies(point, devices):
+    """Drain voltages of mf and the mz copies, and how far mr and the copies stray from mf.
+
+    Currents are taken as magnitudes, because an extracted device may have its drain and source
+    the other way round.
+    """
+    current = {role: [abs(point[DEVICE.format(name)]) for name in names] for role, names in devices.items()}
+    feedback = current["mf"][0]
     if not feedback > 0:
         raise MeasureError(f"mf carries {feedback} A")
-    pole_zero = sum(point[DEVICE.format(f"xmz{index}")] for index in range(1, 9))
+    pole_zero = sum(current["mz"])
     return {
         "mf_vds_mv": 1000 * (point["v(out)"] - point["v(in)"]),
         "mz_vds_mv": 1000 * (point["v(out)"] - point["v(xfront.pz)"]),
         "mr_drain_error_mv": 1000 * (point["v(xfront.xpre.rdrain)"] - point["v(in)"]),
-        "mz_excess_pct": 100 * (pole_zero / (8 * feedback) - 1),
-        "mr_excess_pct": 100 * (point[DEVICE.format("xmr")] / feedback - 1),
+        "mz_excess_pct": 100 * (pole_zero / (COPIES * feedback) - 1),
+        "mr_excess_pct": 100 * (current["mr"][0] / feedback - 1),
     }
 
 
@@ -72,12 +108,15 @@ def main():
     try:
         env = harness.environment()
         folder = env["SIGNOFF_DIR"]
+        with open(env["SIGNOFF_NETLIST"]) as handle:
+            devices = feedback_devices(handle.read())
+        probe_list = probes(devices)
         codes = range(FIRST_CODE, LAST_CODE + 1)
         for code in codes:
             os.makedirs(os.path.join(folder, f"code_{code:02d}"), exist_ok=True)
         control = [".control"]
         for code in codes:
-            control += code_lines(code, env["SIGNOFF_VDD"])
+            control += code_lines(code, env["SIGNOFF_VDD"], probe_list)
         control.append(".endc")
         body = harness.includes(env) + harness.static_front(FIRST_CODE, ["Cdet in 0 2p"]) + control
         deck = harness.write_deck(folder, "baseline", "preamplifier baseline over the codes", body)
@@ -86,13 +125,14 @@ def main():
         for code in codes:
             subfolder = os.path.join(folder, f"code_{code:02d}")
             harness.check_operating_point(subfolder, code, env["SIGNOFF_VDD"])
-            points[code] = read_point(os.path.join(subfolder, "baseline.txt"))
+            points[code] = read_point(os.path.join(subfolder, "baseline.txt"), probe_list)
         millivolts, low, high = shift({code: point["v(out)"] for code, point in points.items()})
     except MeasureError as error:
         return harness.fail(error)
     figures = {"baseline_shift_mv": millivolts, "baseline_low_code": low, "baseline_high_code": high}
     for code in (FIRST_CODE, LAST_CODE):
-        figures.update({f"{name}_code{code}": value for name, value in copies(points[code]).items()})
+        figures.update({f"{name}_code{code}": value
+                        for name, value in copies(points[code], devices).items()})
     harness.report(figures)
     return 0
 

@@ -8,11 +8,40 @@ import baseline_shift
 from measure import MeasureError
 
 
+SCHEMATIC = """.subckt preamp_core in out pz gate rdrain vref vdd vss
+xcf out in cap_cmim w=9.95u l=9.95u
+xmf in gate out out sg13_lv_pmos w=8u l=2u
+xmr rdrain gate vref vref sg13_lv_pmos w=8u l=2u
+""" + "".join(f"xmz{index} pz gate out out sg13_lv_pmos w=8u l=2u\n" for index in range(1, 9)) + """xdummy out out out out sg13_lv_pmos w=8u l=2u
+.ends preamp_core
+"""
+DEVICES = {"mf": ["xmf"], "mr": ["xmr"], "mz": [f"xmz{index}" for index in range(1, 9)]}
+
+
 def point(out=0.60, inp=0.48, pz=0.47, drain=0.475, feedback=50e-9, replica=49e-9, copy=51e-9):
     values = {"v(out)": out, "v(in)": inp, "v(xfront.pz)": pz, "v(xfront.xpre.rdrain)": drain,
               baseline_shift.DEVICE.format("xmf"): feedback, baseline_shift.DEVICE.format("xmr"): replica}
     values.update({baseline_shift.DEVICE.format(f"xmz{index}"): copy for index in range(1, 9)})
     return values
+
+
+def test_feedback_devices_are_found_by_their_nets():
+    assert baseline_shift.feedback_devices(SCHEMATIC) == DEVICES
+    extracted = SCHEMATIC.replace("xmf in gate out out", "X3 out gate in out").replace("xmz2 pz", "X9 pz")
+    found = baseline_shift.feedback_devices(extracted)
+    assert found["mf"] == ["x3"]
+    assert "x9" in found["mz"] and len(found["mz"]) == 8
+
+
+def test_a_missing_copy_fails():
+    with pytest.raises(MeasureError, match="mz devices"):
+        baseline_shift.feedback_devices(SCHEMATIC.replace("xmz8 pz gate out out sg13_lv_pmos w=8u l=2u\n", ""))
+
+
+def test_swapped_terminals_read_the_same_current():
+    swapped = point()
+    swapped[baseline_shift.DEVICE.format("xmf")] *= -1
+    assert baseline_shift.copies(swapped, DEVICES) == baseline_shift.copies(point(), DEVICES)
 
 
 @pytest.mark.parametrize("baselines", [{4: 0.6000, 31: 0.6015, 16: 0.5990}, {4: 0.6015, 31: 0.6000, 16: 0.5990}])
@@ -28,7 +57,7 @@ def test_shift_needs_two_codes():
 
 
 def test_copies_give_drain_voltages_and_current_errors():
-    figures = baseline_shift.copies(point())
+    figures = baseline_shift.copies(point(), DEVICES)
     assert figures["mf_vds_mv"] == pytest.approx(120)
     assert figures["mz_vds_mv"] == pytest.approx(130)
     assert figures["mr_drain_error_mv"] == pytest.approx(-5)
@@ -38,24 +67,24 @@ def test_copies_give_drain_voltages_and_current_errors():
 
 def test_dead_feedback_device_fails():
     with pytest.raises(MeasureError):
-        baseline_shift.copies(point(feedback=0.0))
+        baseline_shift.copies(point(feedback=0.0), DEVICES)
 
 
 def test_missing_probe_fails(tmp_path):
     path = tmp_path / "baseline.txt"
     path.write_text("v(out) = 0.6\nv(in) = 0.48\n")
     with pytest.raises(MeasureError):
-        baseline_shift.read_point(str(path))
+        baseline_shift.read_point(str(path), baseline_shift.probes(DEVICES))
 
 
 def test_garbled_point_fails(tmp_path):
     path = tmp_path / "baseline.txt"
     path.write_text("v(out) = zero\n")
     with pytest.raises(MeasureError):
-        baseline_shift.read_point(str(path))
+        baseline_shift.read_point(str(path), baseline_shift.probes(DEVICES))
 
 
 def test_point_is_read(tmp_path):
     path = tmp_path / "baseline.txt"
     path.write_text("\n".join(f"{name} = {value}" for name, value in point().items()) + "\n")
-    assert baseline_shift.read_point(str(path))["v(out)"] == pytest.approx(0.60)
+    assert baseline_shift.read_point(str(path), baseline_shift.probes(DEVICES))["v(out)"] == pytest.approx(0.60)
