@@ -4,11 +4,6 @@
 .subckt preamp in out pz ibias ifb vref vgs vdd vss
 xcore in out pz gate rdrain vref bpfilt vbcfilt vbpcfilt vbncfilt sinkgate ifsink vdd vss preamp_core
 xbias ibias ifb vgs gate rdrain bpfilt vbcfilt vbpcfilt vbncfilt sinkgate ifsink vdd vss preamp_bias
-
-* wire loads of the core, until it is drawn
-xwin in vss cparasitic c=50f
-xwout out vss cparasitic c=40f
-xwpz pz vss cparasitic c=40f
 .ends preamp
 
 .subckt channel_front in out sh_out vcal code4 code3 code2 code1 code0 inj cmp_rst cmp_clk cmp vdd vss
