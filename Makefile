@@ -36,7 +36,7 @@ sizing:
 
 # needs doc/requirements.txt and a finished signoff run
 plots:
-	$(PYTHON) doc/plots.py build/signoff/channel/spec/channel/tt/channel.dat
+	$(PYTHON) doc/plots.py build/signoff/channel/spec
 
 unit: rtl
 	$(PYTHON) -m pytest -q tests

@@ -122,6 +122,23 @@ settle far too slowly for the first calibration trial, so transmission gates sho
 resistors after power-up. An rppd and cap_cmim timer on the supply opens them 1.5 us (fast) to
 2.2 us (slow) after the start of the supply ramp.
 
+The preamplifier's loop gain (``loop`` bench, broken at the input device's gate leads) falls
+from about 90 dB with one dominant pole and crosses unity between 26 MHz (5 pF) and 390 MHz
+(0 pF). Its phase shows two leads. The first, between 0.3 and 5 MHz, is the feedback network
+itself: Mf's conductance in parallel with Cf puts a zero at the feedback corner 1/(2 pi tau_f)
+and a pole a factor (Cf + Ct)/Cf below it. It moves with the code (a 55 degree lead at code 0,
+almost none at code 31) and its slow time constant is tau_f, the decay that the pole-zero
+copies cancel, so it adds no tail of its own. The second, near 100 MHz, comes from the eight Cz
+on out: above the crossover of the shaper's first amplifier (about 70 MHz) pz stops being a
+virtual ground, and the 1.2 pF of Cz unloads the output. With pz held by 100 pF in a scratch run
+the lead disappears and the crossover at 1 pF falls from 99 to 72 MHz. Its time constant is
+near 2 ns, far below the shaping time. The channel bench's return (the largest deviation from
+300 ns to 1 us after a 10 fC pulse) bounds any slow tail at the shaper output.
+
+.. figure:: loop_tt.png
+
+   Loop gain of the preamplifier at tt and code 7, extracted core, detector 0 to 5 pF.
+
 Shaper
 ------
 
@@ -295,7 +312,7 @@ Layout of the preamplifier core
 The core (``preamp_core``) is drawn by ``layout/preamp_core.py``, a gdstk script that writes
 ``build/layout/preamp_core.gds`` (``make layout``). Every device is drawn from the kit's layers in
 the script itself. The device sizes are constants at the top of the script and must follow
-``spice/preamp_core.spice``, which LVS enforces. The cell measures 137 by 97 um.
+``spice/preamp_core.spice``, which LVS enforces. The cell measures 137 by 101 um.
 
 .. figure:: preamp_core.png
 
@@ -332,7 +349,7 @@ on Metal4. The fourteen ports are labelled on their trunks at the top of the cha
      - 16 fingers, 5/0.3 um
    * - folding source
      - xmfold
-     - 44 fingers, 3/0.5 um
+     - 44 fingers, 7.5/0.5 um
    * - input cascode
      - xmic
      - 40 fingers, 5/0.13 um

@@ -115,3 +115,110 @@ Second review
      - return_pct is the magnitude of the deviation from the pre-pulse baseline over the
        magnitude of the peak. The model's enc_error_pct must be an absolute value.
      - tests of return_pct with a tail of each sign; the model is not built yet (pending)
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed from its schematic runs at tt, slow and fast and at five crossings,
+and by reading every netlist. Each finding below is fixed at its cause or stands in
+``signoff/pending`` with its figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - Mf and its Mz copies saw different drain voltages. At slow and code 31, Mf had 74 mV across
+       it and each Mz 183 mV, each Mz carried 3.8 % more than Mf, and the output baseline moved
+       11 mV between codes 8 and 31 against a 15 mV threshold.
+     - blocks calibration at slow
+     - Mf, Mr, every Mz and their sinks have their drains at vgs, the input's DC level from a
+       replica of the input device. The shaper's first stage holds pz at vgs and a servo
+       amplifier holds Mr's drain there.
+     - baseline_shift bench, row baseline_shift (at most 2 mV at every corner)
+   * - C2
+     - The 20 fC calibration step had no room at 1.08 V: the folding source's 0.28 V overdrive
+       left the output about 0.1 V above its baseline.
+     - blocks calibration at 1.08 V
+     - The folding source is 44 units of 7.5/0.5 um at about 0.17 V overdrive, so the output can
+       rise 150 mV above its baseline at 1.08 V.
+     - channel bench cal_step_ratio (pending row calibration_step_ratio, see below)
+   * - C3
+     - The confirming trial re-tested the smallest passing code, which passes by less than a
+       code, and the first trial had another history than the rest. Slow and ff devices at
+       1.32 V with wcs passives ended with fail high.
+     - blocks calibration
+     - A charge without a decision precedes the first trial, so every trial has the same
+       history. The sixth trial tests result + 1 and keeps result, or result + 2 if it fails.
+     - channel bench trial_baseline_mv (row trial_baseline); logic bench random_misses over ten
+       seeds and six thresholds (row logic_random_decisions); doubled-wait run (``make
+       doubled-wait``)
+   * - C4
+     - The comparator's offset (2.16 mV sigma) was 43 % of the 15 mV threshold at 3 sigma, and 4
+       of 10 fast samples failed.
+     - blocks baseline_return_mismatch
+     - A PMOS amplifier with output offset storage ahead of the latch, and a reference plate
+       switched from vcm to vth behind a capacitor equal to the input's.
+     - comparator bench, rows comparator_offset (30 samples at tt), comparator_offset_corners,
+       comparator_threshold, comparator_decisions, comparator_decision_time
+   * - C5
+     - Peaking was 28.5 ns at tt, 31.8 at slow and 25.4 at fast, and 22.8 to 33.4 ns at the
+       crossings; the kit's RC spread alone is x1.34 to x1.42 against the window's x1.5.
+     - blocks peaking_time at slow
+     - See the figures in ``signoff/pending`` and ``doc/failures.md``.
+     - channel bench peaking_ns at three corners; the crossing runs (``make crossings``)
+   * - C6
+     - Bias-line noise was the largest group (249 e- at tt, 323 e- at fast), and the input's If
+       sink added 74 e- of flicker noise.
+     - costs ENC margin
+     - Mirror gate filters of about 600 kOhm, the input cascode's filter at about 1 MOhm, a
+       filtered tail on the third shaper amplifier, all behind a start-up bypass.
+     - enc bench at three corners, on the extracted core
+   * - C7
+     - After calibration the comparator's input capacitor joined out to vcm, and a 50 fC pulse
+       lifted vcm by about 50 mV.
+     - costs return margin
+     - The comparator sleeps after calibration with its input gates grounded. The rest of the
+       excursion comes from the shaper (see ``signoff/pending``).
+     - channel bench vcm_excursion_mv (row vcm_excursion)
+   * - C8
+     - After calibration the injection plate stayed on vcal, so each mV on the pin put 125 e-
+       on the input.
+     - reliability
+     - inj stays high after done, so the plate is parked on vss.
+     - enc bench vcal_e_per_mv (row vcal_coupling, at most 1 e-/mV)
+   * - C9
+     - return_pct was read at one instant, so a tail crossing zero near 300 ns passed.
+     - measurement
+     - return_pct is the largest deviation from the baseline from 300 ns to 1 us after the
+       pulse.
+     - test of the channel measurement with a tail that crosses zero at 300 ns
+   * - C10
+     - The startup bench loaded the bias with stand-in diodes, so the If chain's headroom and
+       its settling at a few nA were not seen.
+     - bench rule
+     - The startup bench loads two bias blocks with complete front ends at codes 0 and 31.
+     - startup bench at three corners (row bias_startup)
+   * - C11
+     - The preamplifier's loop gain has phase-lead doublets near 5 and 100 MHz, whose sources
+       were not named.
+     - minor
+     - Not done yet; it stands in ``signoff/pending``.
+     - loop bench
+   * - C12
+     - The bias block's vref and vcm followers and the replica loop had no stability bench.
+     - specification check
+     - Loop gain by double injection on each, with its real loads.
+     - followers bench, rows replica_loop_stability and follower_stability (at least 55 deg at
+       every corner)
+   * - C13
+     - Only sg13_lv_nmos had a gm/ID table, and no delay table existed.
+     - specification check
+     - A gm/ID table of sg13_lv_pmos and a delay table of the injection plate's driver at three
+       corners, each with its generator (``make tables``).
+     - tests of the table generators
