@@ -104,8 +104,10 @@ Mf, Mr and every Mz work with their drains at one voltage, the input's DC level,
 If sinks. Mf's drain is the input itself. The Mz drains sit on pz, which the shaper's first stage
 holds at vgs. Mr's drain is held at vgs by a servo amplifier of gain 20 whose output drives the
 gate line through a 10 uA NMOS follower, so the baseline stays on vref at every code. vgs comes
-from a replica stack in the bias leaf: a 5/0.13 um copy of the input device at the input's current
-density under a wide copy of the input cascode, which also sets the cascode's gate. The stack
+from a replica stack in the bias leaf: a 20/0.13 um copy of the input device at the input's
+current density under a wide copy of the input cascode, which also sets the cascode's gate. The
+stack is four times wider than the first 5 um copy so that it charges the input cascode's filter
+within the supply ramp. The stack
 tracks the input within 12 mV over the corners. The drain-source voltage of Mf is then 112 mV
 at the slow corner, 155 mV at typical and 216 mV at fast, and the Mz current exceeds eight times
 Mf's by less than 0.4 % at every code and corner (baseline_shift bench).
@@ -117,10 +119,13 @@ saturation.
 The If sinks are strong-inversion NMOS devices (0.2/20 um) behind an rppd and cap_cmim gate
 filter. The folding, sink and cascode gates have filters of their own; without them the bias-line
 noise, multiplied by the mirror ratios, dominated the output noise. The folding and sink mirror
-filters (about 600 kOhm and 2.4 pF) and the input cascode's filter (about 1 MOhm and 1.35 pF)
-settle far too slowly for the first calibration trial, so transmission gates short their
-resistors after power-up. An rppd and cap_cmim timer on the supply opens them 1.5 us (fast) to
-2.2 us (slow) after the start of the supply ramp.
+filters (about 600 kOhm and 2.4 pF) and the two cascode filters of the folding branch (about
+1 MOhm and 1.35 pF on the input cascode) settle far too slowly for the first calibration trial,
+so transmission gates short their resistors after power-up. An rppd and cap_cmim timer on the
+supply opens them 1.2 us (fast), 1.4 us (typical) and 1.7 us (slow) after the start of the
+supply ramp. The folding gate sits near mid-supply, where both devices of a transmission gate
+are close to threshold at the slow corner. Its switches are therefore 4 um wide, and its PMOS
+switch has a well of its own on the driven side, which removes the body effect.
 
 Shaper
 ------

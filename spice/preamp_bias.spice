@@ -8,9 +8,13 @@ xmbf bpf ibias vss vss sg13_lv_nmos w=20u l=1u ng=4 m=2
 xmbp bpf bpf vdd vdd sg13_lv_pmos w=7.5u l=0.5u
 xmbpc vbpc ibias vss vss sg13_lv_nmos w=10u l=1u ng=2
 xmdpc vbpc vbpc vdd vdd sg13_lv_pmos w=0.5u l=0.85u
-xmbc vbc bpf vdd vdd sg13_lv_pmos w=3.28u l=0.5u
-xmdc vbc vbc vgs vss sg13_lv_nmos w=8.8u l=0.13u ng=2
-xmdv vgs vgs vss vss sg13_lv_nmos w=5u l=0.13u
+
+* replica stack at the input's current density, four units wide: one unit charged the input
+* cascode's filter so slowly that the amplifier only woke 0.3 us after the ramp at the slow corner
+xmbc vbc bpf vdd vdd sg13_lv_pmos w=13.12u l=0.5u ng=4
+xmdc vbc vbc vgs vss sg13_lv_nmos w=35.2u l=0.13u ng=8
+xmdv vgs vgs vss vss sg13_lv_nmos w=20u l=0.13u ng=4
+
 xmbnc vbnc bpf vdd vdd sg13_lv_pmos w=1.875u l=0.5u
 xmdnc vbnc vbnc vss vss sg13_lv_nmos w=0.5u l=2u
 
@@ -22,23 +26,28 @@ xcfold vdd bpfilt cap_cmim w=40u l=40u
 xrsink ibias sinkgate vss rppd w=0.5u l=1200u b=6
 xcsink sinkgate vss cap_cmim w=40u l=40u
 
-* start-up bypass of the two mirror filters and the input cascode's filter
-* the filters settle in about 1 us at the slow corner, and the input level that follows them
-* drags about 30 na through mf onto the 2 pf detector, so the first trial saw a falling baseline.
+* start-up bypass of the two mirror filters and the two cascode filters on the folding branch
+* the filters settle in microseconds at the slow corner, and the input level that follows them
+* drags tens of na through mf onto the 2 pf detector, so the output would drift for microseconds.
 * the switches short the resistors until the timer, an rppd and cap_cmim charged from the
-* supply, crosses the inverter threshold 1.5 us (fast) to 2.2 us (slow) after the ramp starts
-xrtimer vdd timer vss rppd w=0.5u l=700u b=2
+* supply, crosses the inverter threshold 1.2 us (fast) to 1.7 us (slow) after the ramp starts
+xrtimer vdd timer vss rppd w=0.5u l=480u b=2
 xctimer timer vss cap_cmim w=40u l=40u
 xtimp1 settle timer vdd vdd sg13_lv_pmos w=0.3u l=1u
 xtimn1 settle timer vss vss sg13_lv_nmos w=0.3u l=1u
 xtimp2 settleb settle vdd vdd sg13_lv_pmos w=0.3u l=4u
 xtimn2 settleb settle vss vss sg13_lv_nmos w=0.3u l=4u
-xbyfoldn bpf settle bpfilt vss sg13_lv_nmos w=1u l=0.13u
-xbyfoldp bpf settleb bpfilt vdd sg13_lv_pmos w=1u l=0.13u
+* the folding gate sits near mid-supply, where both switches are near threshold at the slow
+* corner. 1 um switches left bpfilt 6 mv off bpf at the opening, so these are wide and the pmos
+* has its own well on bpf, which removes its body effect
+xbyfoldn bpf settle bpfilt vss sg13_lv_nmos w=4u l=0.13u
+xbyfoldp bpf settleb bpfilt bpf sg13_lv_pmos w=4u l=0.13u
 xbysinkn ibias settle sinkgate vss sg13_lv_nmos w=0.3u l=0.13u
 xbysinkp ibias settleb sinkgate vdd sg13_lv_pmos w=0.3u l=0.13u
 xbycascn vbc settle vbcfilt vss sg13_lv_nmos w=1u l=0.13u
 xbycascp vbc settleb vbcfilt vdd sg13_lv_pmos w=1u l=0.13u
+xbypcn vbpc settle vbpcfilt vss sg13_lv_nmos w=1u l=0.13u
+xbypcp vbpc settleb vbpcfilt vdd sg13_lv_pmos w=1u l=0.13u
 
 * cascode gate filters; the input cascode gate reaches in through cgd of the input device
 * the pmos cascode gate gets 2.4 pf because cgd of xmpc couples out onto it, and with 0.6 pf the
