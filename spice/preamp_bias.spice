@@ -10,7 +10,7 @@ xmbpc vbpc ibias vss vss sg13_lv_nmos w=10u l=1u ng=2
 xmdpc vbpc vbpc vdd vdd sg13_lv_pmos w=0.5u l=0.85u
 
 * replica stack at the input's current density, four units wide: one unit charged the input
-* cascode's filter so slowly that the amplifier only woke 0.3 us after the ramp at the slow corner
+* cascode's filter so slowly that the amplifier woke about 0.4 us after the ramp at the slow corner
 xmbc vbc bpf vdd vdd sg13_lv_pmos w=13.12u l=0.5u ng=4
 xmdc vbc vbc vgs vss sg13_lv_nmos w=35.2u l=0.13u ng=8
 xmdv vgs vgs vss vss sg13_lv_nmos w=20u l=0.13u ng=4

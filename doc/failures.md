@@ -130,7 +130,29 @@ breaks the loop at its gate.
 front end at codes 0 and 31, ifb at code 0 (2.8 nA) leaves its 1 % band once more when the
 start-up bypass opens at 2.2 us, and the output at code 31 needs the bypass until about 2 us.
 An earlier timer (1.7 us at slow) left the filters unsettled and the output settled only at
-3.5 us, and smaller switches did not remove the step on ifb. This stays open.
+3.5 us, and smaller switches did not remove the step on ifb. The next two entries give the fix.
+
+**Start-up at the slow corner took 2.29 us with the extracted core.** The output at code 31 was
+the last signal to settle, and three causes lay behind it. The replica stack, a single 5/0.13 um
+copy of the input device at about 6 uA, charged the input cascode's filter through the bypass so
+slowly that vgs and the cascode gate, and with them the amplifier, came up only 0.4 us after the
+ramp. The 1 um switches across the folding filter are near threshold at mid-supply at the slow
+corner, so bpfilt lagged bpf by 25 mV at 1.6 us and by 6 mV when they opened, and the input level
+crept on by about 2 mV over the next 6 us. The PMOS cascode filter had no bypass, and its
+capacitor to vdd left the ramp 0.13 V high, which moved the folding node by 45 mV over about a
+microsecond. Fix: the replica stack is four times wider at the same current density, the folding
+switches are 4 um wide with the PMOS switch in a well of its own on bpf, the PMOS cascode filter
+has its own bypass, and the timer opens at 1.7 us (slow) instead of 2.3 us. settle_us is now
+1.48, 1.86 and 1.30 us at tt, slow and fast, and the last signal at slow is ifb at code 0, which
+comes up with its own node at 1.86 us.
+
+**The output at code 31 settled later with the strong bypass alone.** With the wide folding
+switches and the PMOS cascode bypass, but the single-unit replica stack, the input reached its
+level at once, yet overshot it by 50 mV when the amplifier woke at 1.3 us. The amplifier pulled
+the output down to 0.25 V to take that charge off the detector, and the output then rose only at
+If/Cf (0.6 V/us at code 31), so settle_us was 2.57 us at slow. The output cannot be pulled up
+faster than If/Cf, so the amplifier must wake with the bias lines in place. Fix: the wider
+replica stack, which brings vgs and the cascode gate up within the ramp.
 
 ## Comparator and injection
 
@@ -296,6 +318,19 @@ because the search's last trial and the confirming trial at the same code see th
 to 0.1 mV (4.5 and 9.9 mV) and the comparator decides them differently. The cause lies in the
 comparator's threshold spread against the slow change of the decision voltage with the code; it
 stays open.
+
+**Trial baselines 7.7 mV low at the slow corner.** The largest deviation at a comparator reset
+release is not in the first trial but in the second, at code 8 (7.7 mV at slow), while the first
+trial is 1.4 mV off. At tt and fast the worst trials are also at low codes (1.5 mV at code 8 and
+2.5 mV at code 4). Each trial recovers at full scale and then steps to its own code, so the gate
+line must rise by about 35 mV from code 31 to code 8. The replica servo's crossover follows If,
+0.11 MHz at code 0 and 3.1 MHz at code 31 at slow, and the gate line still lagged by 16 mV 100 ns
+after the step. The output, which follows the gate line at the tau_f of that code, dipped to 596 mV
+and was still 7 mV low at the release 450 ns later. The crossover at code 31 at fast (9.6 MHz, 61
+degrees) leaves no room for a faster loop at a fixed dominant capacitor. A 40 uA gate line follower
+with half the servo capacitor gave 4.5 mV at slow but 46 degrees at code 31 at fast, and a third of
+the capacitor gave 34 degrees. Neither was kept, and this stays open. A servo pole that is switched
+with the code, or a longer settle wait at the trial code, would act on the cause.
 
 ## Preamplifier core layout
 
