@@ -129,7 +129,12 @@ The pole-zero current from pz, which is N = 8 times the input current, is integr
 first stage. Its leak R1 C1 is slow (about 200 ns), so R1 adds little parallel noise. A follower
 buffers that node, and a capacitive differentiator with gain C3/C4 = 4 cancels the slow pole with
 Rpz C3, adds the two shaping poles and inverts the pulse. An output pole of about 2.5 ns
-band-limits the last amplifier's noise.
+(1 pF) band-limits the last amplifier's noise. The shaping constants R2 C3 and R4 C4 are 5.8 and
+6.2 ns at typical. The rise of the first stage (about 4 ns to half height) and the closed loop of
+the third amplifier, at a noise gain of 5, make up the rest of the 23 ns peaking. The third
+amplifier's delay varies less over the corners than the RC does, so the peaking moves by a factor
+of 1.39 from the fast to the slow corner, against 1.46 for the RC alone. A faster third amplifier
+therefore narrows the margin at the ends of the 20 to 30 ns window rather than widening it.
 
 The first stage holds its virtual ground, and so pz, at vgs from the preamplifier, through an
 rppd and cap_cmim filter. The first two amplifiers have NMOS input pairs, because a PMOS pair
@@ -137,8 +142,11 @@ with its tail has no room at that level with a 1.08 V supply. A 100 nA sink on t
 out1 about 90 mV above the virtual ground, which keeps the first stage's pair in saturation over
 the 0.2 V swing of a 10 fC pulse at the fast corner. The third amplifier is PMOS-input and works
 at vcm. Its pair runs about 8 % apart at the fast corner, so the noise of its tail current reaches
-the output, and its tail gate has an rppd and cap_cmim filter of about 0.3 us. All amplifiers are
-five-transistor stages biased from the 10 uA on ibias.
+the output, and its tail gate has an rppd and cap_cmim filter of about 0.3 us. Its virtual ground
+lags by 40 to 60 mV during a 10 fC pulse and its tail follows, so it takes vcm through a filter
+of its own (about 100 kOhm and 2.4 pF). The swing then stays off the vcm line that the comparator
+and the threshold tap share. All amplifiers are five-transistor stages biased from the 10 uA on
+ibias.
 
 Bias
 ----

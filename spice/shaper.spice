@@ -57,20 +57,27 @@ xfb2 out2 sum2 vss rppd w=0.5u l=5u b=0
 xrpbias pbias pbiasfilt vss rppd w=0.5u l=600u b=3
 xcpbias vdd pbiasfilt cap_cmim w=30u l=30u
 
+* reference of the third amplifier
+* the pair's gate on vcm carried the tail's swing during a pulse into the shared vcm line, so
+* amp3 takes vcm through its own filter of about 0.25 us
+xrvcm vcm vcmfilt vss rppd w=0.5u l=200u b=0
+xcvcm vcmfilt vss cap_cmim w=40u l=40u
+
 * differentiator with pole-zero cancellation and two poles
 * gain c3/c4 = 4 at the output of a noiseless capacitive divider ahead of r4 and amp3.
-* rpz c3 is trimmed 40 % above r1 c1 for the finite gain of amp1, which centres the return
-* over the corners (-0.5 % slow, 0.0 % typical, +0.35 % fast).
-xr2 out2 p2 vss rppd w=1u l=16.5u b=0
+* rpz c3 is trimmed 50 % above r1 c1 for the finite gain of amp1, which centres the return
+* over the corners.
+xr2 out2 p2 vss rppd w=1u l=14.8u b=0
 xc3 p2 sum3 cap_cmim w=31.6u l=31.6u
-xrpz p2 sum3 vss rppd w=0.5u l=185u b=0
-xr4 sum3 o3 vss rppd w=0.5u l=34u b=0
+xrpz p2 sum3 vss rppd w=0.5u l=198u b=0
+xr4 sum3 o3 vss rppd w=0.5u l=32u b=0
 xc4 sum3 o3 cap_cmim w=15.8u l=15.8u
-xamp3 vcm sum3 o3 pbiasfilt vdd vss shaper_ota wpair=60u npair=6 lpair=0.5u wload=2u lload=2u ntail=7
+xamp3 vcmfilt sum3 o3 pbiasfilt vdd vss shaper_ota wpair=60u npair=6 lpair=0.5u wload=2u lload=2u ntail=7
 
 * output pole
-* about 2.5 ns, band-limits the wideband noise of amp3 with 2 pf of kt/c
-xr6 o3 out vss rppd w=1u l=4.6u b=0
-xc6 out vss cap_cmim w=36.5u l=36.5u
+* about 2.5 ns, band-limits the wideband noise of amp3 with 1 pf of kt/c. 2 pf would load amp3
+* through r6 and lengthen the peaking, most at the slow corner
+xr6 o3 out vss rppd w=1u l=9.2u b=0
+xc6 out vss cap_cmim w=25.8u l=25.8u
 xwire3 out vss cparasitic c=30f
 .ends shaper
