@@ -126,15 +126,16 @@ Shaper
 ------
 
 The pole-zero current from pz, which is N = 8 times the input current, is integrated on C1 in the
-first stage. Its leak R1 C1 is slow (about 200 ns), so R1 adds little parallel noise. A follower
+first stage. Its leak R1 C1 is slow (about 100 ns), so R1 adds little parallel noise. A follower
 buffers that node, and a capacitive differentiator with gain C3/C4 = 4 cancels the slow pole with
-Rpz C3, adds the two shaping poles and inverts the pulse. An output pole of about 2.5 ns
-(1 pF) band-limits the last amplifier's noise. The shaping constants R2 C3 and R4 C4 are 5.8 and
-6.2 ns at typical. The rise of the first stage (about 4 ns to half height) and the closed loop of
-the third amplifier, at a noise gain of 5, make up the rest of the 23 ns peaking. The third
-amplifier's delay varies less over the corners than the RC does, so the peaking moves by a factor
-of 1.39 from the fast to the slow corner, against 1.46 for the RC alone. A faster third amplifier
-therefore narrows the margin at the ends of the 20 to 30 ns window rather than widening it.
+Rpz C3, adds the two shaping poles and inverts the pulse. An output pole of about 2.5 ns (1 pF)
+band-limits the last amplifier's noise. The shaping constants R2 C3 and R4 C4 are 5.8 and 6.2 ns at
+typical. The rise of the first stage (about 4 ns to half height) and the closed loop of the third
+amplifier, at a noise gain of 5, make up the rest of the 23 ns peaking. The third amplifier's loop
+crosses over at 20 MHz at typical, 16 MHz at slow and 11 MHz at fast, so its delay offsets part of
+the RC's spread. The peaking moves by a factor of 1.39 from the fast to the slow corner, against
+1.46 for the RC alone and 1.5 for the 20 to 30 ns window. A faster third amplifier would shorten
+the peaking but widen that factor.
 
 The first stage holds its virtual ground, and so pz, at vgs from the preamplifier, through an
 rppd and cap_cmim filter. The first two amplifiers have NMOS input pairs, because a PMOS pair

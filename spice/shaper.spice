@@ -40,7 +40,7 @@ xcvgs vgsfilt vss cap_cmim w=30u l=30u
 * ground. the 10 fc pulse swings out1 down by about 0.2 v, and without the lift the nmos pair
 * of amp1 runs out of drain voltage at the fast corner
 xlift in ibias vss vss sg13_lv_nmos w=0.4u l=20u
-* the leak is slow (r1 c1 about 200 ns) so that r1 adds little parallel noise, and the
+* the leak is slow (r1 c1 about 100 ns) so that r1 adds little parallel noise, and the
 * differentiator below cancels its pole. c1 230 ff puts 10 fc at about 0.22 v below vcm.
 xlead1 in sum1 vss rppd w=4u l=0.5u b=0
 xamp1 vgsfilt sum1 out1 ibias vdd vss shaper_ota_n wpair=80u npair=8 lpair=0.4u wload=15u lload=1u ntail=14

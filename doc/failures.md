@@ -107,26 +107,34 @@ is not that amplifier's bandwidth; the change was withdrawn. The next entry clos
 (typical), 35.1 ns (slow) and 25.9 ns (fast). The ratio of slow to fast, 1.35, fits within the
 window's 1.5, so the pulse was too long rather than too widely spread. The shaping constants R2 C3
 and R4 C4 were only 6.5 ns at typical (5.3 ns fast, 7.8 ns slow, a ratio of 1.46 from the kit's
-rppd and cap_cmim alone). Most of the peaking came from the third amplifier, which works at a
-noise gain of 5 into the 2 pF output pole behind 1.25 kOhm. Its virtual ground lagged by 50 to
-67 mV during the 10 fC pulse. Three changes were tried first on the front end held at the
-calibrated codes. R2 and R4 20 % shorter took off only 2.2 to 2.5 ns and cut the gain at fast to
-5.8 mV/fC. Twice the third amplifier's tail current (140 uA, with its mirror widened) gave 24.8,
-30.8 and 21.5 ns, but the slow to fast ratio rose to 1.43, because the amplifier delay it removed
-varies less over the corners than the RC does. In a trial with that faster third amplifier, a first amplifier
-with 1.5 times its current shortened each corner by only 0.3 to 0.5 ns and left the ratio at 1.46. Fix: the output pole
-keeps its 2.5 ns with a 1 pF capacitor and twice the resistor, which lightens the third
+rppd and cap_cmim alone). Most of the peaking came from the third amplifier, which works at a noise
+gain of 5 into the 2 pF output pole behind 1.25 kOhm. Its virtual ground lagged by 50 to 67 mV
+during the 10 fC pulse. Three changes were first tried on the front end held at the calibrated
+codes. R2 and R4 20 % shorter took off only 2.2 to 2.5 ns and cut the gain at fast to 5.8 mV/fC.
+Twice the third amplifier's tail current (140 uA, with its mirror widened) gave 24.8, 30.8 and 21.5
+ns, but the slow to fast ratio rose to 1.43, because the amplifier delay it removed varies less
+over the corners than the RC does. With that faster third amplifier, a first amplifier with 1.5
+times its current shortened each corner by only 0.3 to 0.5 ns and left the ratio at 1.46. Fix: the
+output pole keeps its 2.5 ns with a 1 pF capacitor and twice the resistor, which lightens the third
 amplifier's load without more current, and R2 and R4 are 10 % and 6 % shorter. The channel bench
-now gives 23.0 ns (typical), 29.0 ns (slow) and 20.9 ns (fast), a ratio of 1.39, with 7.8 to
-11.7 mV/fC. The ratio leaves about 1 ns of margin at each end of the window.
+now gives 23.0 ns (typical), 29.0 ns (slow) and 20.9 ns (fast), a ratio of 1.39, with 7.8 to 11.6
+mV/fC. The third amplifier's loop crosses over at 20 MHz (typical), 16 MHz (slow) and 11 MHz
+(fast), so its delay offsets part of the RC's spread.
 
 **vcm moved by up to 11.5 mV during a 10 fC pulse.** The third amplifier's virtual ground lags by
 about 40 to 60 mV during the pulse and its tail follows by about half of that. The gate of the
-pair's vcm side carried the tail's swing into vcm, which the bias block's 3 uA follower cannot
-hold at the pulse's frequencies (5.3, 4.5 and 11.5 mV at typical, slow and fast). Fix: the third
-amplifier takes vcm through an rppd and cap_cmim filter inside the shaper (about 100 kOhm and
-2.4 pF, 0.25 us). The pair draws no DC current, so the filter shifts nothing. The excursion is
-now 0.17, 0.14 and 0.51 mV.
+pair's vcm side carried the tail's swing into vcm, which the bias block's 3 uA follower cannot hold
+at the pulse's frequencies (5.3, 4.5 and 11.5 mV at typical, slow and fast). Fix: the third
+amplifier takes vcm through an rppd and cap_cmim filter inside the shaper (about 100 kOhm and 2.4
+pF, 0.25 us). The pair draws no DC current, so the filter shifts nothing. The excursion is now
+0.17, 0.14 and 0.51 mV.
+
+**Return near its limit at the fast corner.** After the two changes above, the tail 300 ns after
+the 10 fC pulse stayed above the baseline at every corner (0.41, 0.23 and 0.83 %), so the
+cancelling zero was still faster than the integrator's pole. Fix: Rpz 7 % longer (198 um), which
+puts Rpz C3 about 50 % above R1 C1. The return is now 0.13 % (typical), 0.14 % (slow) and 0.66 %
+(fast). With the three changes the ENC estimate is 291, 273 and 341 e- (317, 294 and 351 e- before
+them), and the shaper's amplifiers keep at least 103 degrees of phase margin.
 
 ## Bias
 
