@@ -132,8 +132,8 @@ Rpz C3, adds the two shaping poles and inverts the pulse. An output pole of abou
 band-limits the last amplifier's noise. The shaping constants R2 C3 and R4 C4 are 5.8 and 6.2 ns at
 typical. The rise of the first stage (about 4 ns to half height) and the closed loop of the third
 amplifier, at a noise gain of 5, make up the rest of the 23 ns peaking. The third amplifier's loop
-crosses over at 20 MHz at typical, 16 MHz at slow and 11 MHz at fast, so its delay offsets part of
-the RC's spread. The peaking moves by a factor of 1.39 from the fast to the slow corner, against
+crosses over at 19 MHz at typical, 16 MHz at slow and 11 MHz at fast, so its delay offsets part of
+the RC's spread. The peaking moves by a factor of 1.41 from the fast to the slow corner, against
 1.46 for the RC alone and 1.5 for the 20 to 30 ns window. A faster third amplifier would shorten
 the peaking but widen that factor.
 
@@ -145,7 +145,7 @@ the 0.2 V swing of a 10 fC pulse at the fast corner. The third amplifier is PMOS
 at vcm. Its pair runs about 8 % apart at the fast corner, so the noise of its tail current reaches
 the output, and its tail gate has an rppd and cap_cmim filter of about 0.3 us. Its virtual ground
 lags by 40 to 60 mV during a 10 fC pulse and its tail follows, so it takes vcm through a filter
-of its own (about 100 kOhm and 2.4 pF). The swing then stays off the vcm line that the comparator
+of its own (about 200 kOhm and 1.2 pF). The swing then stays off the vcm line that the comparator
 and the threshold tap share. All amplifiers are five-transistor stages biased from the 10 uA on
 ibias.
 

@@ -58,10 +58,11 @@ xrpbias pbias pbiasfilt vss rppd w=0.5u l=600u b=3
 xcpbias vdd pbiasfilt cap_cmim w=30u l=30u
 
 * reference of the third amplifier
-* the pair's gate on vcm carried the tail's swing during a pulse into the shared vcm line, so
-* amp3 takes vcm through its own filter of about 0.25 us
-xrvcm vcm vcmfilt vss rppd w=0.5u l=200u b=0
-xcvcm vcmfilt vss cap_cmim w=40u l=40u
+* the pair's gate on vcm carried the tail's swing during a pulse into the shared vcm line, so amp3
+* takes vcm through its own filter of about 0.25 us. the resistor is high so that the filter's
+* charging current at start-up does not hold vcm off its final value
+xrvcm vcm vcmfilt vss rppd w=0.5u l=400u b=0
+xcvcm vcmfilt vss cap_cmim w=28.3u l=28.3u
 
 * differentiator with pole-zero cancellation and two poles
 * gain c3/c4 = 4 at the output of a noiseless capacitive divider ahead of r4 and amp3.

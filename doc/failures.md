@@ -116,24 +116,28 @@ ns, but the slow to fast ratio rose to 1.43, because the amplifier delay it remo
 over the corners than the RC does. With that faster third amplifier, a first amplifier with 1.5
 times its current shortened each corner by only 0.3 to 0.5 ns and left the ratio at 1.46. Fix: the
 output pole keeps its 2.5 ns with a 1 pF capacitor and twice the resistor, which lightens the third
-amplifier's load without more current, and R2 and R4 are 10 % and 6 % shorter. The channel bench
-now gives 23.0 ns (typical), 29.0 ns (slow) and 20.9 ns (fast), a ratio of 1.39, with 7.8 to 11.6
-mV/fC. The third amplifier's loop crosses over at 20 MHz (typical), 16 MHz (slow) and 11 MHz
-(fast), so its delay offsets part of the RC's spread.
+amplifier's load without more current, and R2 and R4 are 10 % and 6 % shorter. With the vcm filter
+and the Rpz of the next entries, the channel bench gives 23.0 ns (typical), 29.5 ns (slow) and 20.9
+ns (fast), a ratio of 1.41, with 7.6 to 11.5 mV/fC. The third amplifier's loop crosses over at 19
+MHz (typical), 16 MHz (slow) and 11 MHz (fast), so its delay offsets part of the RC's spread.
 
 **vcm moved by up to 11.5 mV during a 10 fC pulse.** The third amplifier's virtual ground lags by
 about 40 to 60 mV during the pulse and its tail follows by about half of that. The gate of the
 pair's vcm side carried the tail's swing into vcm, which the bias block's 3 uA follower cannot hold
 at the pulse's frequencies (5.3, 4.5 and 11.5 mV at typical, slow and fast). Fix: the third
-amplifier takes vcm through an rppd and cap_cmim filter inside the shaper (about 100 kOhm and 2.4
-pF, 0.25 us). The pair draws no DC current, so the filter shifts nothing. The excursion is now
-0.17, 0.14 and 0.51 mV.
+amplifier takes vcm through an rppd and cap_cmim filter inside the shaper. The pair draws no DC
+current, so the filter shifts nothing. The first filter (100 kOhm and 2.4 pF) brought the excursion
+to 0.17, 0.14 and 0.51 mV, but its charging current at start-up held vcm off its final value longer
+(startup bench, vcm within 1 % after 1.68, 2.00 and 1.49 us against 1.19, 1.90 and 1.11 us before).
+The filter is now 200 kOhm and 1.2 pF, with the same 0.25 us. vcm settles after 1.28, 1.62 and 1.28
+us, and the excursion is 0.17, 0.14 and 0.48 mV. The start-up row at slow still reads 2.29 us, set
+by the preamplifier output at code 31, as it did before these changes.
 
 **Return near its limit at the fast corner.** After the two changes above, the tail 300 ns after
 the 10 fC pulse stayed above the baseline at every corner (0.41, 0.23 and 0.83 %), so the
 cancelling zero was still faster than the integrator's pole. Fix: Rpz 7 % longer (198 um), which
-puts Rpz C3 about 50 % above R1 C1. The return is now 0.13 % (typical), 0.14 % (slow) and 0.66 %
-(fast). With the three changes the ENC estimate is 291, 273 and 341 e- (317, 294 and 351 e- before
+puts Rpz C3 about 50 % above R1 C1. The return is now 0.16 % (typical), 0.13 % (slow) and 0.68 %
+(fast). With the three changes the ENC estimate is 292, 274 and 344 e- (317, 294 and 351 e- before
 them), and the shaper's amplifiers keep at least 103 degrees of phase margin.
 
 ## Bias
