@@ -140,6 +140,12 @@ puts Rpz C3 about 50 % above R1 C1. The return is now 0.16 % (typical), 0.13 % (
 (fast). With the three changes the ENC estimate is 292, 274 and 344 e- (317, 294 and 351 e- before
 them), and the shaper's amplifiers keep at least 103 degrees of phase margin.
 
+**Return of 1.54 % at the ff_wcs crossing.** The crossings of bench/crossings.toml were run on the
+channel bench after the changes above. Peaking is 26.4 ns (slow_cold_high), 22.2 ns (fast_hot_low),
+21.7 ns (ss_bcs) and 26.8 ns (ff_wcs), and every crossing returns within 0.72 % except ff_wcs, at
+1.54 %. Before the changes ff_wcs gave 32.4 ns, 1.71 % and a vcm excursion of 7.1 mV. The pole-zero
+match at fast devices with slow passives has not been analysed yet, and this case stays open.
+
 ## Bias
 
 **vref below 0.5 V.** The first replica of the input device (L = 0.5 um) gave Vgs + 0.15 V of
