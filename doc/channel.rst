@@ -176,10 +176,11 @@ Bias
 
 A constant-gm core with a start-up circuit sets the currents. vref is the Vgs of a replica of the
 input device at the same current density, shifted by an IR drop and buffered, which keeps 0.11 to
-0.21 V across Mf. The vref follower runs a 24 uA tail, because If leaves vref through Mr and
-the follower's gm sets how far the baseline moves with the code. vcm is a divider at 0.66 of vref, buffered, and vth is a resistor tap 15 mV
-above vcm, so the comparator's threshold is made on chip and moves with vcm. The DAC sources
-If = I_lsb (code + 1) from binary groups of one PMOS unit, steered so that every unit stays on.
+0.21 V across Mf. The vref follower runs a 24 uA tail, because If leaves vref through Mr and the
+follower's gm sets how far the baseline moves with the code. vcm is a divider at 0.66 of vref,
+buffered, and vth is a resistor tap 15 mV above vcm, so the comparator's threshold is made on chip
+and moves with vcm. The DAC sources If = I_lsb (code + 1) from binary groups of one PMOS unit,
+steered so that every unit stays on.
 
 Injection
 ---------
@@ -458,12 +459,17 @@ Benches
      - ``bench/channel.spice``: supply ramp from 0 V, reset released at 3.02 us, the calibration,
        then -1 fC at 9.8 us, +1 fC at 10.7 us and -10 fC at 11.6 us through a 100 fF bench
        capacitor beside a 1.9 pF detector. ``bench/channel_measure.py`` prints peaking_ns (charge
-       to peak of sh_out, 10 fC), gain_mv_fc, return_pct (magnitude of the deviation from the
-       pre-pulse baseline 300 ns after the 10 fC charge, over the magnitude of the peak),
-       cal_cycles (clock edges from reset release to done), cal_code, tau_f_ns (60 % to 20 % of
-       the 1 fC pulse at the preamplifier output) and power_mw (supply power in the 400 ns before
-       the first test charge). It prints nothing and fails unless done is high, fail is low, the
-       code is 4 to 27 and tau_f is 50 to 250 ns.
+       to peak of sh_out, 10 fC), gain_mv_fc, return_pct (the largest deviation of sh_out from
+       its pre-pulse baseline from 300 ns to 1 us after the 10 fC charge, over the magnitude of
+       the peak), cal_cycles (clock edges from reset release to done), cal_code, tau_f_ns (60 %
+       to 20 % of the 1 fC pulse at the preamplifier output), power_mw (supply power in the
+       400 ns before the first test charge), cal_step_ratio (the preamplifier's step per fC of
+       the first calibration charge, counted as the injection capacitor of the corner times the
+       plate's fall, over its step per fC of the 1 fC charge), trial_baseline_mv (the largest
+       deviation of the preamplifier output at a trial's comparator reset release from the
+       settled baseline before the first test charge) and vcm_excursion_mv (vcm's largest
+       excursion during the 10 fC pulse). It prints nothing and fails unless done is high, fail
+       is low, the code is 4 to 27 and tau_f is 50 to 250 ns.
    * - enc
      - ``bench/enc.py``: runs the channel deck, then holds the front end at the calibrated code
        and runs .noise at sh_out. The ENC is the integrated output noise over the peak output of

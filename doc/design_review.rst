@@ -147,7 +147,10 @@ and by reading every netlist. Each finding below is fixed at its cause or stands
      - blocks calibration at 1.08 V
      - The folding source is 44 units of 7.5/0.5 um at about 0.17 V overdrive, so the output can
        rise 150 mV above its baseline at 1.08 V.
-     - channel bench cal_step_ratio (pending row calibration_step_ratio, see below)
+     - channel bench cal_step_ratio (row calibration_step_ratio). It reads 0.88 at slow and 0.89
+       at slow with a 1.32 V supply, so headroom no longer limits the step; the rest of the loss
+       is Mf's fast large-signal decay during the rise, and the row stands in
+       ``signoff/pending``.
    * - C3
      - The confirming trial re-tested the smallest passing code, which passes by less than a
        code, and the first trial had another history than the rest. Slow and ff devices at
@@ -170,8 +173,10 @@ and by reading every netlist. Each finding below is fixed at its cause or stands
      - Peaking was 28.5 ns at tt, 31.8 at slow and 25.4 at fast, and 22.8 to 33.4 ns at the
        crossings; the kit's RC spread alone is x1.34 to x1.42 against the window's x1.5.
      - blocks peaking_time at slow
-     - See the figures in ``signoff/pending`` and ``doc/failures.md``.
-     - channel bench peaking_ns at three corners; the crossing runs (``make crossings``)
+     - The output pole drives 1 pF instead of 2 pF through twice the resistance, which speeds the
+       third amplifier's closed loop, and R2 and R4 are shorter. Peaking is about 23 ns at tt.
+     - channel bench peaking_ns at three corners (row peaking_time); the crossing runs (``make
+       crossings``, ``doc/crossings.rst``)
    * - C6
      - Bias-line noise was the largest group (249 e- at tt, 323 e- at fast), and the input's If
        sink added 74 e- of flicker noise.
@@ -184,7 +189,8 @@ and by reading every netlist. Each finding below is fixed at its cause or stands
        lifted vcm by about 50 mV.
      - costs return margin
      - The comparator sleeps after calibration with its input gates grounded. The rest of the
-       excursion comes from the shaper (see ``signoff/pending``).
+       excursion came from the third shaper amplifier's vcm input, which now has a filter of its
+       own inside the shaper.
      - channel bench vcm_excursion_mv (row vcm_excursion)
    * - C8
      - After calibration the injection plate stayed on vcal, so each mV on the pin put 125 e-
@@ -202,14 +208,19 @@ and by reading every netlist. Each finding below is fixed at its cause or stands
      - The startup bench loaded the bias with stand-in diodes, so the If chain's headroom and
        its settling at a few nA were not seen.
      - bench rule
-     - The startup bench loads two bias blocks with complete front ends at codes 0 and 31.
+     - The startup bench loads two bias blocks with complete front ends at codes 0 and 31. It
+       showed 2.29 us at slow, which a wider replica stack, a stronger folding bypass and an
+       earlier bypass timer brought under 2 us.
      - startup bench at three corners (row bias_startup)
    * - C11
      - The preamplifier's loop gain has phase-lead doublets near 5 and 100 MHz, whose sources
        were not named.
      - minor
-     - Not done yet; it stands in ``signoff/pending``.
-     - loop bench
+     - The low lead is the feedback network (Mf's conductance beside Cf), which moves with the
+       code and whose slow time constant is tau_f itself. The high lead is the Cz load on out,
+       which pz releases above the first shaper amplifier's crossover. Both are named in the
+       reference manual with the Bode plot.
+     - loop bench; scratch runs at codes 0 and 31 and with pz held by 100 pF
    * - C12
      - The bias block's vref and vcm followers and the replica loop had no stability bench.
      - specification check
@@ -222,3 +233,73 @@ and by reading every netlist. Each finding below is fixed at its cause or stands
      - A gm/ID table of sg13_lv_pmos and a delay table of the injection plate's driver at three
        corners, each with its generator (``make tables``).
      - tests of the table generators
+
+Review of the revised design
+----------------------------
+
+The revised preamplifier (one drain voltage for Mf, Mr and the Mz copies, a replica servo, the
+start-up bypass), the new comparator and the new calibration sequence were reviewed from the
+specification, the locked rows and the reference manual only, by hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - D1
+     - The follower after the first shaper stage has NMOS inputs, and the 10 fC swing of out1 may
+       take its tail out of saturation at the fast corner, where the lift of out1 is only about
+       90 mV.
+     - costs margin
+     - None yet. At fast the channel bench holds gain, peaking and return (0.68 %); the ff_wcs
+       crossing misses the return (1.54 %), which stands in ``signoff/pending``.
+     - channel bench at fast; the crossing runs
+   * - D2
+     - Each trial pushes eight times 20 fC through Cz into pz, and the extracted core has 16 fF
+       from in to pz, so pz's swing reaches the input inside the decision window. Schematic
+       calibration figures do not show it.
+     - costs margin
+     - Every channel run now uses the extracted core, whose calibrated codes (9, 17 and 6) are
+       within two codes of the schematic's.
+     - channel bench on the extracted core, three corners and 30 mismatch samples
+   * - D3
+     - The manual gave the folding source as 3/0.5 um fingers while the netlist had 7.5/0.5 um;
+       with 3 um fingers the 133 mV step would not fit. The wider source adds noise that the
+       model must carry.
+     - blocks a row if the drawn cell differs
+     - The layout draws 7.5/0.5 um fingers and LVS matches; the manual is corrected. The model
+       is not built yet.
+     - signoff/preamp_core.toml (lvs); enc bench on the extracted core
+   * - D4
+     - The vcm buffer's offset may enter the threshold vth - vcm directly, and the comparator's
+       fast sigma of 0.61 mV rests on 10 samples.
+     - costs margin
+     - No fix: vth is tapped between the buffered vref and the buffered vcm, so the buffer's
+       offset enters vth - vcm only through the tap's ratio of about 1/12. The channel's mismatch
+       samples include the bias block.
+     - comparator bench rows; channel bench, 30 mismatch samples
+   * - D5
+     - The doubled-wait run doubles both waits, so a slow term whose share of a trial stays the
+       same is not seen.
+     - costs margin
+     - Not run with the two waits varied apart; it stands in ``signoff/pending``.
+     - ``make doubled-wait``
+   * - D6
+     - The margin trial at result 31 would test code 32, which wraps to 0 in 5 bits.
+     - minor
+     - No fault: the controller saturates both the margin code and the raised result at 31, and
+       the testbench's case with the threshold above full scale ends at 31 with fail.
+     - logic bench
+   * - D7
+     - The replica servo's crossover follows gm of Mr, about 100:1 over the codes and corners, and
+       at low codes the gate line settles slowly after the step from full scale.
+     - costs margin
+     - None that fits: a faster servo breaks its phase margin at code 31 and fast. The low-code
+       trials start up to 7.7 mV off their baseline at slow; the row trial_baseline stands in
+       ``signoff/pending``.
+     - followers bench (rows replica_loop_stability, follower_stability); channel bench
+       trial_baseline_mv

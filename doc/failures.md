@@ -336,13 +336,13 @@ the device entry.
 
 **Three of ten mismatch samples at tt end with fail high.** In those samples the first trial at
 code 16 sees the output 6.6 mV above its baseline at the decision and passes, and the confirming
-trial at the same code sees 8.6 mV and fails. The comparator's threshold in the channel is 8 to
-10 mV rather than the 15 mV of the tap, and near the calibrated code the output changes by only
-about 1 mV a code, so a shift of 2 mV between trials moves the decision by two or three codes.
-The shift is not the opposite charge's history (the same history for every trial changed
-nothing); the slow settling of the If sinks at low currents after each code change is the likely
-cause. The comparator's kickback balance (under Comparator and injection) was the larger part: with it retuned, all ten tt
-samples calibrate.
+trial at the same code sees 8.6 mV and fails. The comparator's threshold in the channel is 8 to 10
+mV rather than the 15 mV of the tap, and near the calibrated code the output changes by only about
+1 mV a code, so a shift of 2 mV between trials moves the decision by two or three codes. The shift
+is not the opposite charge's history (the same history for every trial changed nothing); the slow
+settling of the If sinks at low currents after each code change is the likely cause. The
+comparator's kickback balance (under Comparator and injection) was the larger part: with it
+retuned, all ten tt samples calibrate.
 
 **The noise and loop benches ran at full-scale If whatever the code.** Their static controls went
 through kit buffers, and with those in the deck ngspice's DC iterations failed and fell back to a
@@ -359,8 +359,10 @@ above the baseline instead of about 14 mV, and near the result the output at the
 by only about 1 mV a code. Sample 1 at fast and sample 5 at typical also end with fail high,
 because the search's last trial and the confirming trial at the same code see the same output
 to 0.1 mV (4.5 and 9.9 mV) and the comparator decides them differently. The cause lies in the
-comparator's threshold spread against the slow change of the decision voltage with the code; it
-stays open.
+comparator's threshold spread against the slow change of the decision voltage with the code. With
+the comparator's offset storage (under Comparator and injection) and the margin trial, every one
+of the 30 samples calibrates on the extracted core: codes 7 to 12 at tt, 12 to 23 at slow and 5
+to 7 at fast.
 
 **Trial baselines 7.7 mV low at the slow corner.** The largest deviation at a comparator reset
 release is not in the first trial but in the second, at code 8 (7.7 mV at slow), while the first
