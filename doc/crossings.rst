@@ -1,0 +1,159 @@
+Crossing runs
+=============
+
+The sign-off corners pair slow devices with the low supply, the cold end and wcs passives, and
+fast devices with the high supply, the hot end and bcs passives. The specification's ranges also
+allow the crossings below, and each block's shortest bench was run once at each of them with
+``make crossings`` (``bench/crossings.toml``, which adds these corners to the channel
+configuration). The preamplifier core is simulated as extracted from its layout and the other
+blocks from their schematics. The figures are from the run of that target on the design as
+committed with this page, with no mismatch samples. These runs are outside CI.
+
+.. list-table:: Corners
+   :header-rows: 1
+   :widths: 22 16 16 16 30
+
+   * - Name
+     - Devices
+     - Supply (V)
+     - Temperature (C)
+     - Passives
+   * - slow_cold_high
+     - ss
+     - 1.32
+     - -20
+     - wcs
+   * - fast_hot_low
+     - ff
+     - 1.08
+     - 85
+     - bcs
+   * - ss_bcs
+     - ss
+     - 1.08
+     - -20
+     - bcs
+   * - ff_wcs
+     - ff
+     - 1.32
+     - 85
+     - wcs
+
+.. list-table:: Channel bench
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure (limit)
+     - slow_cold_high
+     - fast_hot_low
+     - ss_bcs
+     - ff_wcs
+   * - calibrated code (4 to 27)
+     - 13
+     - 8
+     - 10
+     - 10
+   * - tau_f (50 to 250 ns)
+     - 97.8
+     - 68.2
+     - 103.6
+     - 69.8
+   * - peaking (20 to 30 ns)
+     - 26.4
+     - 22.2
+     - 21.1
+     - 26.8
+   * - gain (5 to 40 mV/fC)
+     - 12.2
+     - 6.9
+     - 11.2
+     - 8.8
+   * - return (at most 1 %)
+     - 0.14
+     - 0.71
+     - 0.05
+     - **1.54**
+   * - calibration cycles (at most 64)
+     - 63
+     - 63
+     - 63
+     - 63
+   * - power (mW)
+     - 1.54
+     - 2.25
+     - 1.27
+     - 2.58
+   * - calibration step ratio (at least 0.95)
+     - 1.17
+     - **0.87**
+     - **0.86**
+     - **0.94**
+   * - trial baseline (at most 2 mV)
+     - **4.9**
+     - **4.2**
+     - **2.8**
+     - 1.2
+   * - vcm excursion (at most 1 mV)
+     - 0.15
+     - 0.38
+     - 0.19
+     - 0.25
+
+.. list-table:: Block benches
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure (limit)
+     - slow_cold_high
+     - fast_hot_low
+     - ss_bcs
+     - ff_wcs
+   * - preamplifier phase margin, worst of 0 to 5 pF (at least 55 deg)
+     - 88.5
+     - 96.4
+     - 98.7
+     - 85.8
+   * - shaper amplifiers, worst phase margin (at least 55 deg)
+     - 107.5
+     - 106.2
+     - 106.3
+     - 104.1
+   * - replica loop phase margin (at least 55 deg)
+     - 74.7
+     - 65.0
+     - 73.7
+     - 68.0
+   * - vref and vcm followers, worst phase margin (at least 55 deg)
+     - 71.0
+     - 71.9
+     - 70.2
+     - 72.6
+   * - bias start-up (at most 2 us)
+     - **2.37**
+     - 1.38
+     - 1.68
+     - 1.59
+   * - baseline shift over the codes (at most 2 mV)
+     - 0.28
+     - 0.93
+     - 0.28
+     - 0.37
+   * - comparator threshold (13 to 17 mV)
+     - 15.2
+     - 15.3
+     - 15.7
+     - 15.2
+   * - comparator decision time (at most 10 ns)
+     - 4.0
+     - 2.9
+     - 4.7
+     - 2.9
+
+Every block works at every crossing, and the channel calibrates at each. Four figures miss their
+rows and stand in ``signoff/pending``. The return at ff_wcs (1.54 %) has no cause found yet. The
+bias start-up at slow_cold_high takes 2.37 us, set by the preamplifier output at code 31; in the
+same run the output at code 0, which the controller never applies in reset, is still slewing up
+from 0.13 V at a few nA at the end of the 8 us run. The trial baselines miss at three crossings
+for the cause given under the row trial_baseline, and the calibration step ratio misses at three
+for the cause given under calibration_step_ratio. Its reading of 1.17 at slow_cold_high was not
+examined.

@@ -3,11 +3,12 @@
 A self-calibrating charge-sensitive readout channel for a silicon-tracker front end on IHP
 SG13G2. Detector charge goes in, and a CR-RC2 pulse peaking near 25 ns comes out. A folded-cascode
 preamplifier with an NMOS input device sized for least ENC at 2 pF integrates the charge, a PMOS
-feedback transistor returns it to baseline, and copies of that transistor feed a pole-zero
-current into the shaper. At start-up a SystemVerilog controller injects 20 fC, lets a StrongARM
-comparator judge the preamplifier output one 10 MHz period later, and searches the 5-bit
-feedback-current DAC for the smallest current that passes, since that current carries the least
-parallel noise.
+feedback transistor returns it to baseline, and eight copies of that transistor feed a pole-zero
+current into the shaper. The feedback transistor, its replica and the copies all work with their
+drains at the input's own DC level. At start-up a SystemVerilog controller injects 20 fC, lets a
+comparator with offset storage judge the preamplifier output one 10 MHz period later, and searches
+the 5-bit feedback-current DAC for the smallest current that passes, since that current carries
+the least parallel noise. The preamplifier's core is drawn.
 
 ```
   detector      +----------------+ out  +------------+
@@ -30,52 +31,74 @@ The design is described in the reference manual, `doc/channel.rst`. The review o
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), at the typical corner
-(tt, 1.2 V, 27 C), from the run `signoff run signoff/channel.toml`. ENC is a .noise estimate at
-the calibrated code. Rows not met at every corner, and the parts not built yet, are listed in
-`signoff/pending` with their figures and reasons.
+The figures below come from one run of `signoff run signoff/channel.toml`, the run that CI makes,
+on the design as committed. The preamplifier core (`preamp_core`) is simulated as extracted from
+its layout, with capacitance only, and every other block from its schematic with estimated wire
+loads. signoff's own table calls these mixed netlists "schematic"; its notes list the blocks
+simulated from SPICE, and the core is not among them. ENC is a .noise estimate at the calibrated
+code. Rows not met, and the parts not built yet, are listed in `signoff/pending` with their
+figures and reasons.
 
-| Row | Limit | Value at tt | Source | Bench |
-|---|---|---|---|---|
-| peaking_time | 20 to 30 ns | 28.5 ns | schematic | channel |
-| enc | at most 500 e- | 364 e- (.noise estimate) | schematic | enc |
-| enc_stretch | at most 350 e- | 364 e- (.noise estimate, not met) | schematic | enc |
-| baseline_return | at most 1 % | 0.37 % | schematic | channel |
-| baseline_return_mismatch | at most 1 % | all 10 tt samples, at most 0.46 % (open at slow and fast) | schematic | channel |
-| calibration_cycles | at most 64 | 61 | schematic | channel |
-| phase_margin | at least 55 deg, 0 to 5 pF | 85.2 deg (0 pF) | schematic | loop |
-| power | at most 2 mW | 1.70 mW | schematic | channel |
-| function_typical | 5 to 40 mV/fC | 11.4 mV/fC | schematic | channel |
-| function | 5 to 40 mV/fC | 11.4 mV/fC | schematic | channel |
-| shaper_stability | at least 55 deg | 84.8 deg | schematic | shaper_loop |
-| bias_startup | at most 2 us | 1.14 us | schematic | startup |
-| logic_bench | 0 failures | 0 | RTL in Icarus | logic |
-| logic_reset | 0 unknowns | 0 | RTL in Icarus | logic |
-| calibration_code | 4 to 27 | 10 | schematic | channel |
-| feedback_time_constant | 50 to 250 ns | 77 ns | schematic | channel |
-| model_agreement | at most 10 % | not built | | |
-| flow_setup_slack, flow_hold_slack, flow_routing | | not built | | |
+| Row | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| peaking_time | 20 to 30 ns | 23.0 | 29.4 | 20.9 | channel |
+| enc (.noise estimate) | at most 500 e- | 297 | 275 | 347 | enc |
+| enc_stretch (.noise estimate) | at most 350 e- | 297 | 275 | 347 | enc |
+| baseline_return | at most 1 % | 0.16 | 0.12 | 0.68 | channel |
+| baseline_return_mismatch, 10 samples a corner | at most 1 % | 0.13 to 0.21 | 0.05 to 0.16 | 0.62 to 0.74 | channel |
+| calibration_cycles | at most 64 | 63 | 63 | 63 | channel |
+| phase_margin, 0 to 5 pF | at least 55 deg | 92.1 | 93.3 | 90.4 | loop |
+| power | at most 2 mW at tt | 1.85 | | | channel |
+| function, function_typical | 5 to 40 mV/fC | 11.5 | 10.6 | 7.5 | channel |
+| shaper_stability | at least 55 deg | 106.9 | 111.0 | 103.4 | shaper_loop |
+| bias_startup | at most 2 us | 1.48 | 1.86 | 1.30 | startup |
+| logic_bench, logic_reset | 0 | 0, 0 | | | logic |
+| model_agreement | at most 10 % | not built | | | |
+| flow_setup_slack, flow_hold_slack, flow_routing | | not built | | | |
 
-At the fast corner the channel calibrates (code 6, 25.4 ns, 7.63 mV/fC, 451 e-, tau_f 72 ns). At
-the slow corner the calibration ends with fail high, so that corner's rows are open, and 10 of
-the 30 mismatch samples do not calibrate (4 at fast, 6 at slow). The causes are in
-`doc/failures.md`.
+The project's own rows, from the same run:
+
+| Row | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| calibration_code | 4 to 27 | 9 | 17 | 6 | channel |
+| feedback_time_constant | 50 to 250 ns | 85.4 | 91.1 | 74.6 | channel |
+| calibration_step_ratio | at least 0.95 | 0.895 | 0.899 | 0.905 | channel (not met) |
+| trial_baseline | at most 2 mV | 1.46 | 1.50 | 2.51 | channel (not met) |
+| vcm_excursion | at most 1 mV | 0.17 | 0.14 | 0.48 | channel |
+| baseline_shift | at most 2 mV | 0.54 | 0.25 | 0.38 | baseline_shift |
+| replica_loop_stability | at least 55 deg | 69.3 | 77.8 | 61.4 | followers |
+| follower_stability | at least 55 deg | 71.5 | 71.8 | 71.0 | followers |
+| comparator_offset, sigma | at most 0.7 mV | 0.43 (30 samples) | 0.49 (10) | 0.61 (10) | comparator |
+| comparator_threshold | 13 to 17 mV | 15.4 | 16.1 | 15.2 | comparator |
+| comparator_decision_time | at most 10 ns | 3.5 | 5.3 | 2.6 | comparator |
+| comparator_sleep_current | at most 200 nA | 3.2 | 1.5 | 44.9 | comparator |
+| vcal_coupling | at most 1 e-/mV | 0.0002 | 0.0001 | 0.0002 | enc |
+| logic_random_decisions | 0 | 0 | | | logic |
+
+All 30 mismatch samples calibrate. `signoff run signoff/preamp_core.toml` signs the drawn core off
+on its own: zero DRC errors in the kit's KLayout deck, an LVS match, zero violations of the
+project's own check of LU.b and the wide-metal spacing rules (`layout/rules.py`), and the planted
+layout fault caught. The crossings of the specification's ranges are recorded in
+`doc/crossings.rst`.
 
 ![Calibration and shaped pulse at tt](doc/channel_tt.png)
 
 The figure shows the calibration (preamplifier output and the trial codes) and the shaped 10 fC
-pulse at 2 pF, from the same run at tt, on the schematic. It is drawn by `doc/plots.py`
-(`make plots`, which needs the packages in `doc/requirements.txt`).
+pulse at 2 pF, from the same run at tt, with the extracted core. It is drawn by `doc/plots.py`
+(`make plots`, which needs the packages in `doc/requirements.txt`), which also draws the loop
+gain in `doc/loop_tt.png`. The layout is in `doc/preamp_core.png` (`make layout-plot`).
 
 ## Use
 
 ```
 make          # the calibrated channel at the typical corner
-make test     # what CI runs: unit tests, then signoff run on signoff/channel.toml
+make test     # what CI runs: unit tests, then signoff run on every configuration in signoff/
 ```
 
-Other targets: `make bench BENCH=enc CORNER=fast` runs one bench at one corner,
-`make tables` regenerates the gm/ID table, `make sizing` prints the input-device choice.
+Other targets: `make bench BENCH=enc CORNER=fast` runs one bench at one corner, `make layout`
+writes the core's GDS and `make extract` matches it against its schematic, `make crossings` and
+`make doubled-wait` make the records outside CI, `make tables` regenerates the gm/ID and delay
+tables, and `make sizing` prints the input-device choice.
 
 ## Tools
 
@@ -88,7 +111,7 @@ The project needs these on the machine:
 | Icarus Verilog 13 (iverilog, vvp) | the controller in its testbenches and in d_cosim |
 | Yosys with read_slang | reading the controller |
 | IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` | device models and standard cells |
-| Python 3.11 with numpy and pytest | measurements, the sizing script and the unit tests |
+| Python 3.11 with numpy, pytest and gdstk | measurements, the layout and rule scripts, the sizing script and the unit tests |
 
 `.ci/run` installs the Python packages into a virtual environment and checks that the other
 tools are present.
@@ -97,10 +120,11 @@ tools are present.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a block, the top cells in channel.spice, the controller's d_cosim wrapper |
+| spice/ | one subcircuit a block (the preamplifier as a drawn core and a schematic bias leaf), the top cells in channel.spice, the controller's d_cosim wrapper |
 | bench/ | ngspice decks and command benches, and the measurement code they share |
 | rtl/ | the controller, its self-checking testbench and its reset test |
-| model/ | gm/ID table of the input device, its generator, and the input sizing script |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests, with their inputs in tests/cases/ |
-| doc/ | reference manual, design review and failure notes |
+| model/ | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, the injection plate's delay table, their generators, and the input sizing script |
+| layout/ | the gdstk script of the preamplifier core and the project's own rule script |
+| signoff/ | the channel's configuration, the core's configuration, the locked limits and the pending list |
+| tests/ | unit tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | reference manual, design review, crossing runs, failure notes and plots |
