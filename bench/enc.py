@@ -19,7 +19,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import channel_measure
 import harness
 import loopgain
-from measure import MeasureError, pulse, read_wrdata
+from measure import MeasureError, pulse, read_table, read_wrdata
 
 ELECTRON = 1.602176634e-19
 TEST_STEP = 10e-3
@@ -83,16 +83,9 @@ def noise_deck(env, folder, code):
 
 def read_spectrum(path):
     """Frequency and magnitude columns of an ngspice wrdata file of one AC magnitude."""
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            raw = np.loadtxt(handle, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
-    if header[:1] != ["frequency"] or len(header) != 2 or raw.shape[1] != 2:
+    header, raw = read_table(path, "frequency")
+    if len(header) != 2:
         raise MeasureError(f"{path}: expected a frequency and one magnitude column")
-    if raw.shape[0] < 10 or not np.all(np.isfinite(raw)):
-        raise MeasureError(f"{path}: too few rows or non-finite values")
     if np.any(np.diff(raw[:, 0]) <= 0) or raw[0, 0] <= 0:
         raise MeasureError(f"{path}: frequency is not positive and rising")
     return raw[:, 0], raw[:, 1]

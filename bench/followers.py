@@ -29,28 +29,18 @@ def separate_drain(netlist, subckt, instance, node):
     the gate, so the drain is moved to its own net first. The instance's first terminal must be
     on node; other instances are left as they are.
     """
-    lines = netlist.splitlines()
-    inside = False
-    found = 0
-    result = []
-    for line in lines:
-        words = line.split()
-        lowered = [word.lower() for word in words]
-        if lowered[:2] == [".subckt", subckt.lower()]:
-            inside = True
-        elif inside and lowered[:1] == [".ends"]:
-            result.append(f"v{instance}_drain {node}_drain {node} 0")
-            inside = False
-        elif inside and lowered[:1] == [instance.lower()]:
-            if len(words) < 5 or lowered[1] != node.lower():
-                raise MeasureError(f"{instance} does not have its drain on {node}")
-            words[1] = f"{node}_drain"
-            line = " ".join(words)
-            found += 1
-        result.append(line)
+    def select(words):
+        if words[0].lower() != instance.lower():
+            return None
+        if len(words) < 5 or words[1].lower() != node.lower():
+            raise MeasureError(f"{instance} does not have its drain on {node}")
+        return 1
+
+    closing = [f"v{instance}_drain {node}_drain {node} 0"]
+    text, found = loopgain.rewire(netlist, subckt, select, f"{node}_drain", closing)
     if found != 1:
         raise MeasureError(f"instance {instance} found {found} times in subckt {subckt}")
-    return "\n".join(result) + "\n"
+    return text
 
 
 def main():

@@ -28,12 +28,12 @@ def logical_lines(text):
     return lines
 
 
-def _break(netlist, subckt, node, select):
-    """Netlist text in which the terminals that select picks reach node through the probes.
+def rewire(netlist, subckt, select, net, closing):
+    """Netlist text in which the terminals that select picks inside subckt move to net.
 
-    select(words) gives the index of the word to move for a device line of subckt, or None. The
-    terminal moves to node_probe; vprobe runs from node_probe (+) to node (-), and iprobe drives
-    node. Returns the text and the count of moved terminals.
+    select(words) gives the index of the word to move for a device line of subckt, or None;
+    closing lines are added at the end of subckt. Returns the text and the count of moved
+    terminals.
     """
     inside = False
     found = 0
@@ -44,17 +44,23 @@ def _break(netlist, subckt, node, select):
         if lowered[:2] == [".subckt", subckt.lower()]:
             inside = True
         elif inside and lowered[:1] == [".ends"]:
-            result.append(f"{PROBE_VOLTAGE} {node}_probe {node} dc 0 ac 1")
-            result.append(f"{PROBE_CURRENT} 0 {node} dc 0 ac 0")
+            result.extend(closing)
             inside = False
         elif inside and lowered and not lowered[0].startswith(("*", ".")):
             index = select(words)
             if index is not None:
-                words[index] = f"{node}_probe"
+                words[index] = net
                 line = " ".join(words)
                 found += 1
         result.append(line)
     return "\n".join(result) + "\n", found
+
+
+def _break(netlist, subckt, node, select):
+    """The terminals that select picks reach node through the probes: vprobe runs from
+    node_probe (+) to node (-), and iprobe drives node."""
+    closing = [f"{PROBE_VOLTAGE} {node}_probe {node} dc 0 ac 1", f"{PROBE_CURRENT} 0 {node} dc 0 ac 0"]
+    return rewire(netlist, subckt, select, f"{node}_probe", closing)
 
 
 def break_lead(netlist, subckt, instance, node):

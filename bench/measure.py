@@ -9,25 +9,31 @@ class MeasureError(Exception):
     pass
 
 
-def read_wrdata(path, names):
-    """Read the named vectors of an ngspice wrdata file (wr_singlescale and wr_vecnames set)."""
+def read_table(path, scale):
+    """Names and rows of an ngspice wrdata file (wr_singlescale and wr_vecnames set) on one scale."""
     try:
         with open(path) as handle:
             header = handle.readline().split()
             raw = np.loadtxt(handle, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path}: no vector names in the first line")
+    if not header or header[0] != scale:
+        raise MeasureError(f"{path}: no vector names on a {scale} scale in the first line")
     if raw.shape[1] != len(header):
         raise MeasureError(f"{path}: {raw.shape[1]} columns under {len(header)} names")
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise MeasureError(f"{path}: vectors missing: {' '.join(missing)}")
     if raw.shape[0] < 10:
         raise MeasureError(f"{path}: only {raw.shape[0]} rows")
     if not np.all(np.isfinite(raw)):
         raise MeasureError(f"{path}: non-finite values")
+    return header, raw
+
+
+def read_wrdata(path, names):
+    """Read the named vectors of an ngspice wrdata file of a transient run."""
+    header, raw = read_table(path, "time")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: vectors missing: {' '.join(missing)}")
     time = raw[:, 0]
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{path}: time is not monotonic")
