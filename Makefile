@@ -3,7 +3,7 @@ CONFIG := signoff/channel.toml
 CORNER ?= tt
 BENCH ?= channel
 
-CONFIGS := signoff/channel.toml signoff/preamp_core.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all channel rtl bench tables sizing plots unit signoff pending test clean crossings layout rules extract layout-plot doubled-wait
 

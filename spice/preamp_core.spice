@@ -8,7 +8,7 @@ xmin d1 in vss vss sg13_lv_nmos w=450u l=0.13u ng=90
 xmic fold vbcfilt d1 vss sg13_lv_nmos w=200u l=0.13u ng=40
 
 * folding source: 1.1 ma, overdrive about 0.17 v, so the output can rise 0.15 v above the
-* baseline at 1.08 v; gm about 0.6 of the input
+* baseline at 1.08 v; gm about 0.6 of the input (pmos table, l 0.5 um: 3.7 ua/um, gm/id 8.5)
 xmfold fold bpfilt vdd vdd sg13_lv_pmos w=7.5u l=0.5u m=44
 
 * cascode branch: 120 ua
@@ -19,11 +19,11 @@ xmsink nsink sinkgate vss vss sg13_lv_nmos w=20u l=1u ng=4 m=12
 * feedback capacitor and transistor
 * mf, mr and the mz copies: w/l 4 keeps mf in weak inversion (ic about 0.5 at 100 na), so a large
 * step decays quickly; 16 um2 gives a 3 sigma mz/mf error of about 5 %. their gates and wells
-* couple the gate line to out, so the area is kept small
+* couple the gate line to out, so the area is kept small (pmos table, l 2 um: 6 na/um, gm/id 30)
 xcf out in cap_cmim w=9.95u l=9.95u
 xmf in gate out out sg13_lv_pmos w=8u l=2u
 
-* replica on vref, closed as a diode through the followers outside the core
+* replica on vref, its drain held at vgs by the servo outside the core
 xmr rdrain gate vref vref sg13_lv_pmos w=8u l=2u
 
 * pole-zero copies

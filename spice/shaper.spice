@@ -1,7 +1,7 @@
 * cr-rc2 shaper
 
 .subckt shaper_ota inp inn out pbias vdd vss wpair=72u npair=8 lpair=0.5u wload=3u lload=1u ntail=7
-* pmos pair in moderate inversion, gm/id about 18
+* pmos pair in moderate inversion (pmos table, l 0.5 um: 0.6 ua/um, gm/id 17)
 xtail tail pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m={ntail}
 xinp mir inp tail vdd sg13_lv_pmos w={wpair} l={lpair} ng={npair}
 xinn out inn tail vdd sg13_lv_pmos w={wpair} l={lpair} ng={npair}
