@@ -281,7 +281,7 @@ stays high and cmp_rst rises half a cycle later, which puts the comparator to sl
 of the last trial decays at the calibrated code long before the channel bench's first test charge
 at 9.8 us.
 
-.. list-table:: Calibration on the schematic, channel bench, 10 mismatch samples a corner
+.. list-table:: Calibration with the extracted core, channel bench in ``signoff run``, 10 mismatch samples a corner
    :header-rows: 1
    :widths: 25 25 25 25
 
@@ -290,17 +290,17 @@ at 9.8 us.
      - Sample codes
      - Sample tau_f (ns)
    * - tt
-     - 8, 95.5 ns
-     - 7 to 11
-     - 85 to 92
+     - 9, 85.4 ns
+     - 8 to 12
+     - 77 to 90
    * - slow
-     - 15, 99.8 ns
-     - 10 to 18
-     - 101 to 118
+     - 17, 91.1 ns
+     - 12 to 24
+     - 68 to 101
    * - fast
-     - 5, 84.8 ns
-     - 5 to 6
-     - 73 to 83
+     - 6, 74.6 ns
+     - 5 to 7
+     - 69 to 87
 
 .. list-table:: Controller parameters
    :header-rows: 1
