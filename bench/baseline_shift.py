@@ -28,14 +28,8 @@ def feedback_devices(netlist):
     """
     found = {"mf": [], "mr": [], "mz": []}
     roles = {"in": "mf", "rdrain": "mr", "pz": "mz"}
-    inside = False
-    for line in loopgain.logical_lines(netlist):
-        words = line.lower().split()
-        if words[:2] == [".subckt", "preamp_core"]:
-            inside = True
-        elif inside and words[:1] == [".ends"]:
-            break
-        elif inside and len(words) > 5 and words[5] == "sg13_lv_pmos" and words[2] == "gate":
+    for words in loopgain.device_words(netlist, "preamp_core"):
+        if len(words) > 5 and words[5] == "sg13_lv_pmos" and words[2] == "gate":
             for net in (words[1], words[3]):
                 if net in roles:
                     found[roles[net]].append(words[0])

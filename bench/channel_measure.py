@@ -134,8 +134,8 @@ def measure(time, vectors, injection_capacitance):
         raise MeasureError("the record ends before the return window does")
     tail = (time >= large_time + RETURN_DELAY) & (time <= large_time + RETURN_END)
     remainder = float(np.max(np.abs(vectors["v(sh_out)"][tail] - baseline)))
-    vcm_base, vcm_excursion, _ = pulse(time, vectors["v(xch.xfront.vcm)"], large_time,
-                                       large_time + RETURN_DELAY, BASELINE_WINDOW)
+    _, vcm_excursion, _ = pulse(time, vectors["v(xch.xfront.vcm)"], large_time,
+                                large_time + RETURN_DELAY, BASELINE_WINDOW)
 
     # supply power after calibration, before the first test pulse
     window = (small_time - 5 * BASELINE_WINDOW, small_time - BASELINE_WINDOW)

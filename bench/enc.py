@@ -169,14 +169,8 @@ def core_groups(netlist):
     """Group of each MOS device of the core, by instance path, from the gate net in its netlist."""
     subckt, prefix = CORE
     groups = {}
-    inside = False
-    for line in loopgain.logical_lines(netlist):
-        words = line.lower().split()
-        if words[:2] == [".subckt", subckt]:
-            inside = True
-        elif inside and words[:1] == [".ends"]:
-            break
-        elif inside and len(words) > 5 and words[0].startswith("x") and "sg13_lv_" in words[5]:
+    for words in loopgain.device_words(netlist, subckt):
+        if len(words) > 5 and words[0].startswith("x") and "sg13_lv_" in words[5]:
             groups[f"{prefix}.{words[0]}"] = CORE_GATES.get(words[2], "other")
     if not groups:
         raise MeasureError(f"no MOS device of {subckt} in the netlist")

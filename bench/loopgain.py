@@ -28,6 +28,21 @@ def logical_lines(text):
     return lines
 
 
+def device_words(netlist, subckt):
+    """The lower-case words of every device line inside subckt, in order."""
+    inside = False
+    devices = []
+    for line in logical_lines(netlist):
+        words = line.lower().split()
+        if words[:2] == [".subckt", subckt.lower()]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and words and not words[0].startswith(("*", ".")):
+            devices.append(words)
+    return devices
+
+
 def rewire(netlist, subckt, select, net, closing):
     """Netlist text in which the terminals that select picks inside subckt move to net.
 
