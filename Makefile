@@ -5,7 +5,7 @@ BENCH ?= channel
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all channel rtl bench tables sizing plots unit signoff pending test clean crossings layout rules extract layout-plot doubled-wait
+.PHONY: all channel rtl bench tables sizing plots unit signoff pending test clean crossings layout rules extract layout-plot doubled-wait flow
 
 all: channel
 
@@ -44,6 +44,9 @@ unit: rtl
 # every configuration runs whole, and a failing one fails the target after the others
 signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+flow:
+	flow/run.sh build/flow
 
 layout: build/layout/preamp_core.gds
 
