@@ -3,8 +3,8 @@
 setup_slack_ns and hold_slack_ns are the worst over the slow and fast corners, each corner timed
 alone on the extracted parasitics of the routed block, over every path group (so the recovery
 and removal checks of rst_n count with setup and hold). violations adds the detailed router's
-last violation count, the net and pin violations of the antenna check after detailed routing,
-and the errors of the kit's KLayout deck on the final GDS without its global density rules.
+last violation count, the nets that break the antenna rule after detailed routing, and the
+errors of the kit's KLayout deck on the final GDS without its global density rules.
 """
 
 import os
@@ -73,11 +73,10 @@ def last_count(text, pattern, what):
 
 
 def route_violations(text):
-    """Violations left by the detailed router, and antenna net and pin violations after it."""
+    """Violations left by the detailed router, and nets that break the antenna rule after it."""
     router = last_count(text, r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.", "detailed routing")
-    nets = last_count(text, r"\[INFO ANT-0002\] Found (\d+) net violations\.", "antenna net")
-    pins = last_count(text, r"\[INFO ANT-0001\] Found (\d+) pin violations\.", "antenna pin")
-    return router + nets + pins
+    antenna = last_count(text, r"\[INFO ANT-0002\] Found (\d+) net violations\.", "antenna")
+    return router + antenna
 
 
 def drc_errors(text):

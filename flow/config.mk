@@ -2,7 +2,7 @@ export DESIGN_NAME = cal_ctrl
 export DESIGN_NICKNAME = cal_ctrl
 export PLATFORM = ihp-sg13g2
 
-export CONTROLLER_FLOW := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+CONTROLLER_FLOW := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
 export VERILOG_FILES = $(CONTROLLER_FLOW)../rtl/cal_ctrl.sv
 export SDC_FILE = $(CONTROLLER_FLOW)constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
@@ -11,11 +11,11 @@ export SYNTH_HDL_FRONTEND = slang
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
-export HOLD_SLACK_MARGIN = 0.2
+export HOLD_SLACK_MARGIN = 0.1
 
 # floorplan
-export CORE_UTILIZATION = 30
-export PLACE_DENSITY = 0.6
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY = 0.7
 export MAKE_TRACKS = $(CONTROLLER_FLOW)make_tracks.tcl
 
 # clock tree: the Liberty fanout limit of 8 binds the tree too

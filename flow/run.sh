@@ -1,9 +1,9 @@
 #!/bin/sh
-# Usage: flow/run.sh [WORK_FOLDER]
 set -eu
 flow=$(cd "$(dirname "$0")" && pwd)
-mkdir -p "${1:-$flow/../build/flow}"
-work=$(cd "${1:-$flow/../build/flow}" && pwd)
+work=${1:-$flow/../build/flow}
+mkdir -p "$work"
+work=$(cd "$work" && pwd)
 reports="$work/reports/ihp-sg13g2/cal_ctrl/base"
 results="$work/results/ihp-sg13g2/cal_ctrl/base"
 

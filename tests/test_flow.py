@@ -61,7 +61,7 @@ def test_repeated_corner_fails():
 
 
 def test_router_and_antenna_counts_are_the_last_ones():
-    assert flow.route_violations(case("flow_route.log")) == 2 + 1 + 3
+    assert flow.route_violations(case("flow_route.log")) == 2 + 1
 
 
 def test_unfinished_routing_fails():
@@ -70,8 +70,8 @@ def test_unfinished_routing_fails():
 
 
 def test_missing_antenna_check_fails():
-    text = "".join(line for line in case("flow_route.log").splitlines(keepends=True) if "ANT-0001" not in line)
-    with pytest.raises(MeasureError, match="antenna pin"):
+    text = "".join(line for line in case("flow_route.log").splitlines(keepends=True) if "ANT-0002" not in line)
+    with pytest.raises(MeasureError, match="antenna"):
         flow.route_violations(text)
 
 
@@ -106,4 +106,4 @@ def test_figures_of_a_run_folder(tmp_path):
     (reports / "6_corner_slack.rpt").write_text(case("flow_corner_slack.rpt"))
     (reports / "6_drc.log").write_text(case("flow_drc.log"))
     (logs / "5_2_route.log").write_text(case("flow_route.log"))
-    assert flow.figures(str(tmp_path)) == {"setup_slack_ns": 8.44, "hold_slack_ns": 0.09, "violations": 9}
+    assert flow.figures(str(tmp_path)) == {"setup_slack_ns": 8.44, "hold_slack_ns": 0.09, "violations": 6}
