@@ -101,7 +101,7 @@ def run_flow(work):
     log = os.path.join(work, "flow.log")
     os.makedirs(work, exist_ok=True)
     with open(log, "w") as handle:
-        ran = subprocess.run(["sh", SCRIPT, work], stdout=handle, stderr=subprocess.STDOUT, timeout=1200)
+        ran = subprocess.run(["sh", SCRIPT, work], stdout=handle, stderr=subprocess.STDOUT)
     if ran.returncode != 0:
         raise MeasureError(f"the flow stopped with status {ran.returncode}; see {log}")
 
