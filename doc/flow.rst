@@ -31,7 +31,7 @@ Constraints
        one period before the sample
    * - output delay, all outputs
      - 90 ns late, 0 ns early
-     - every control settles within 10 ns of its edge; cmp_rst counts from the falling edge
+     - every control settles within 10 ns of its edge, cmp_rst from the falling edge
    * - input drive, output load
      - sg13g2_buf_1, 50 fF
      - a small gate such as the comparator's output latch, and the wires and switch gates of the
@@ -41,8 +41,9 @@ Constraints
      - on-chip variation
 
 rst_n is timed like cmp, so the recovery and removal of its release are checked. The port delays
-count from the clk port and not from the registers' clock arrival, which costs the paths through
-the ports the latency of the clock tree (0.1 to 0.4 ns).
+count from the clk port and not from the registers' clock arrival, so the latency of the clock
+tree (0.1 to 0.4 ns) comes out of the port budgets. Timing repair therefore stays in the flow's
+own clock tree step, and the SDC is not read again once the tree is built.
 
 Settings
 --------
@@ -68,7 +69,9 @@ The settings that this kit needs are these.
    * - FASTROUTE_TCL (``flow/fastroute.tcl``)
      - The global router keeps 30 % of every layer's capacity in reserve.
    * - FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
-     - The platform's list also holds decap cells, which are left out.
+     - The platform's list also holds decap cells. They are left out, as the sign-off tool's
+       notes on closing advise for this kit (section ihp-sg13g2), although a run with them was
+       also free of router and DRC errors.
    * - SYNTH_HDL_FRONTEND = slang
      - Yosys reads the SystemVerilog through its built-in read_slang.
    * - CORE_UTILIZATION = 45, PLACE_DENSITY = 0.7
@@ -79,9 +82,10 @@ The settings that this kit needs are these.
        reports each corner alone, on the extracted parasitics.
 
 The kit's DRC deck runs without its global density rules (``densityRules=false``). Those rules
-judge the fill of a whole chip, and a block of this size fails them before the chip is filled.
-The flow's own ``drc`` target cannot leave them out, so the script runs KLayout itself. The flow's
-``lvs`` target is not used.
+judge the fill of a whole chip, Activ and GatPoly included, which the flow does not fill. With
+them the routed block gives one error for each of the 15 density rules and no other error. The
+flow's own ``drc`` target cannot leave them out, so the script runs KLayout itself. The flow's
+``lvs`` target fails on this installation and is not used.
 
 Figures
 -------
