@@ -5,7 +5,7 @@ BENCH ?= channel
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all channel rtl bench tables sizing plots unit signoff pending test clean crossings layout rules extract layout-plot doubled-wait flow
+.PHONY: all channel rtl bench tables sizing plots unit signoff pending test clean crossings layout rules extract layout-plot doubled-wait flow model-curves
 
 all: channel
 
@@ -47,6 +47,10 @@ signoff: rtl layout
 
 flow:
 	flow/run.sh build/flow
+
+# outside CI: the noise model's ENC against detector capacitance and code against comparator offset
+model-curves: rtl layout
+	signoff sim bench/model_curves.toml model_curves --corner tt,slow,fast --samples 0 -j 3 --out build/model_curves
 
 layout: build/layout/preamp_core.gds
 

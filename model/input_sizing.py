@@ -1,18 +1,21 @@
 """Pick W, L and ID of the preamp input device for least ENC.
 
-The ENC terms follow "Calculation of the ENC for Charge Sensitive Amplifiers (CSA) built with
-CMOS devices": G(I_f) and I_S of section I.A, the noise sources of section I.B, and the ENC of a
-CR-(RC)^m shaper of sections I.C and I.D, equations (27) to (30). Device data (gm, gate
-capacitances, gamma n from the white drain noise, flicker) come from the gm/ID table that
-model/gmid_table.py writes.
+The ENC terms are those of model/enc_model.py for an ideal CR-(RC)^m shaper, which follow
+"Calculation of the ENC for Charge Sensitive Amplifiers (CSA) built with CMOS devices": G(I_f) and
+I_S of section I.A, the noise sources of section I.B and the ENC of sections I.C and I.D. Device
+data (gm, gate capacitances, gamma n from the white drain noise, flicker) come from the gm/ID
+table that model/gmid_table.py writes.
 """
 
 import argparse
+import functools
 import math
 import pathlib
 import sys
 
 import numpy as np
+
+import enc_model
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TABLE = ROOT / "model" / "gmid_nmos_tt.csv"
@@ -160,26 +163,29 @@ def device(table, length, width, I_D):
     }
 
 
+@functools.lru_cache(maxsize=None)
+def shaper_factors(t_peak, m):
+    frequency = np.geomspace(1e-5 / t_peak, 1e4 / t_peak, 3000)
+    transfer, peak, _ = enc_model.cr_rc(frequency, t_peak / m, m)
+    return enc_model.weighting(frequency, transfer, peak, t_peak)
+
+
 def enc_terms(point, c_d=c_d, C_F=C_F, t_peak=t_peak, m=m):
-    """ENC in electrons of the input device, equations (27) to (30)."""
-    g_m, gamma, n, C_OX = point["g_m"], point["gamma"], point["n"], point["C_OX"]
+    """ENC in electrons of the input device behind an ideal CR-(RC)^m shaper, from model/enc_model.py.
+
+    The table's white drain density holds the channel noise; the gate-induced term is equation (8)
+    of section I.B.
+    """
     C_T = c_d + point["c_g"] + C_F
-    shaper = math.e ** m * m ** (1 - m) * math.sqrt(math.gamma(2 * m - 1))
-
-    thermal = (2 ** (-0.5 - m) * shaper * math.sqrt(4 * k * T * n * gamma / g_m)
-               * C_T / math.sqrt(t_peak) / q)
-    gic = (2 ** (2 - m) * shaper / (3 * math.sqrt(5)) * math.sqrt(k * T * gamma / (n * g_m))
-           * C_OX / math.sqrt(t_peak) / q)
-    correlation = (2 ** (0.5 - m) * shaper / math.sqrt(3) * math.sqrt(k * T * gamma / g_m)
-                   * math.sqrt(C_OX * C_T) / math.sqrt(t_peak) / q)
-
-    # K_a / (C_OXU^2 W L) is the gate-referred flicker coefficient K_drain / g_m^2
-    K_gate = point["K_drain"] / g_m ** 2
-    flicker = (math.e ** m * m ** (0.5 - m) / math.sqrt(2) * math.gamma(m)
-               * math.sqrt(K_gate) * C_T / q)
-
-    terms = {"thermal": thermal, "gic": gic, "correlation": correlation, "flicker": flicker}
-    terms["total"] = math.sqrt(sum(value ** 2 for value in terms.values()))
+    factors = shaper_factors(t_peak, m)
+    n, gamma, g_m = point["n"], point["gamma"], point["g_m"]
+    device = {
+        "g_m": g_m, "g_mb": (n - 1) * g_m, "C_OX": point["C_OX"],
+        "S_white": 4 * k * T * gamma * n * g_m,
+        "S_induced": enc_model.induced_density(gamma, n, g_m, point["C_OX"], C_T, T),
+        "K_drain": point["K_drain"],
+    }
+    terms = enc_model.enc_electrons(enc_model.input_terms(device, C_T, factors, T))
     return terms
 
 
