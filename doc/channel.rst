@@ -446,6 +446,144 @@ The planted layout fault draws the substrate ties beside the If sinks as a short
 of the group. The drain ends of the 20 um channels then lie more than 20 um from any tie. The
 rule script reports seven violations, while the kit's DRC deck passes the layout.
 
+Noise model
+-----------
+
+``model/enc_model.py`` gives the ENC as a sum of squared terms, each a noise density carried
+through the channel's weighting function W(f), the output for a unit input current over the output
+peak for a unit input charge. The form factors are the model's own integrals of W,
+
+.. math::
+
+   F_i = \frac{1}{t_p}\int |W|^2 df, \quad F_v = t_p \int (2\pi f)^2 |W|^2 df, \quad
+   F_f = \int (2\pi f)^2 \frac{|W|^2}{f} df
+
+so that a white series density e\ :sup:`2` on the total input capacitance C\ :sub:`T` adds
+e\ :sup:`2` C\ :sub:`T`:sup:`2` F\ :sub:`v` / t\ :sub:`p`, a white parallel density i\ :sup:`2`
+adds i\ :sup:`2` F\ :sub:`i` t\ :sub:`p`, and a series flicker density K/f adds
+K C\ :sub:`T`:sup:`2` F\ :sub:`f`. For an ideal CR-RC\ :sup:`2` shaper the same routine gives
+0.853 and 0.640, and for gm = 1.4 mA/V, an excess noise factor of 1.4, 320 ns and 300 K a thermal
+slope of 0.0066 fC/pF (41 e-/pF); ``tests/test_enc_model.py`` holds both.
+
+The input device follows "Calculation of the ENC for Charge Sensitive Amplifiers (CSA) built with
+CMOS devices", sections I.A to I.D: the channel thermal term with gamma from equation (6), the
+gate-induced term, its correlation with the channel noise (equation (9)) and the flicker term. The
+kit's transistor model carries the induced gate noise as a generator of its own that reaches the
+drain, so its density is taken from the device bench and enters like the channel noise. Mf, the If
+sinks and the pole-zero copies are parallel sources (section I.E), the copies divided by the
+square of the copy ratio. The terms that the reference leaves out are the folding source, the
+output sink and the three cascodes (each a noise voltage on its own gate port of the core), the
+noise on every bias port of the core and on the shaper's vgs, vcm and bias pins, and the shaper's
+own noise referred to its input.
+
+The model bench (``bench/model.py``) takes every parameter from block benches at the corner, at
+the code that its own calibration run finds:
+
+- the front end's operating point: terminal voltages, C\ :sub:`f` and the injection capacitor,
+  the threshold vth - vcm, and the noise density of each bias line;
+- each core device alone at its terminal voltages: gm, gmb, gate capacitances, C\ :sub:`OX` and
+  its drain noise, fitted to a white level and a 1/f coefficient from 1 kHz to 30 MHz;
+- the drawn core alone with its bias ports on sources and pz on the shaper's input level: the
+  current into pz for a charge at the input and for a volt on each port, and its charge response;
+- the shaper alone on the eight pole-zero capacitors: its transimpedance, its charge response,
+  its output noise and the transfers of its pins.
+
+W is the core's current gain times the shaper's transimpedance, and its peak is the core's charge
+response convolved with the shaper's. The transistor figure is the enc bench's .noise at the same
+code, and enc_error_pct is the magnitude of the difference over the transistor figure.
+
+.. list-table:: Model terms, ``signoff sim signoff/channel.toml model`` at three corners (extracted core, other blocks schematic; ENC is a .noise estimate)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Term (e- rms)
+     - tt
+     - slow
+     - fast
+   * - input device: thermal, gate-induced, correlation, flicker
+     - 84, 52, 17, 40
+     - 79, 50, 16, 36
+     - 87, 52, 18, 46
+   * - Mf, input sink, copies with their sinks
+     - 125, 57, 49
+     - 125, 58, 48
+     - 144, 64, 56
+   * - folding source, output sink
+     - 117, 47
+     - 111, 44
+     - 118, 48
+   * - input, PMOS and NMOS cascodes
+     - 17, 13, 3
+     - 15, 13, 2
+     - 20, 12, 3
+   * - gate line, ifsink, bpfilt, sinkgate
+     - 122, 13, 31, 11
+     - 98, 13, 27, 10
+     - 128, 15, 35, 14
+   * - cascode gate lines (vbcfilt, vbpcfilt, vbncfilt)
+     - 10, 16, 12
+     - 8, 15, 11
+     - 13, 19, 15
+   * - shaper, and its vgs, vcm and bias pins
+     - 104; 9, 65, 37
+     - 99; 6, 61, 37
+     - 155; 10, 45, 83
+   * - F\ :sub:`v`, F\ :sub:`i`, t\ :sub:`p` (ns)
+     - 1.123, 0.490, 23.1
+     - 1.122, 0.484, 28.6
+     - 1.148, 0.540, 21.4
+   * - model ENC
+     - 287.0
+     - 268.4
+     - 330.2
+   * - transistor ENC
+     - 296.6
+     - 275.3
+     - 347.4
+   * - enc_error_pct
+     - 3.2
+     - 2.5
+     - 4.9
+
+The model is low at every corner. The transistor run has no correlation between the kit model's
+noise generators, while the model adds the correlation term; the bias lines are summed in
+quadrature although the master bias current's noise reaches several of them at once.
+
+The calibration part of the model predicts the code from the decay law of Mf. Mf discharges C\
+:sub:`f` against its rest current with the EKV current of section I.A, its source and well riding
+on the output, and the code is the smallest whose If = I\ :sub:`lsb` (code + 1) brings the
+output from Q\ :sub:`cal`/C\ :sub:`f` below the threshold one clock period later. I\
+:sub:`lsb`, Mf's specific current and slope factor, and the threshold come from the benches
+above. tau_f is C\ :sub:`f` over Mf's small-signal gm.
+
+.. list-table:: Calibration model against the calibration run, same runs
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - calibrated code, transistors
+     - 9
+     - 17
+     - 6
+   * - model code, and with a comparator offset of -2.1 / +2.1 mV (3 sigma at 0.7 mV)
+     - 8; 9 / 7
+     - 14; 16 / 13
+     - 5; 6 / 4
+   * - tau_f at the transistors' code: measured, model (ns)
+     - 85.4, 86.0
+     - 91.1, 97.1
+     - 74.6, 72.3
+
+The model's codes are one to three codes below the calibration's. The model takes the threshold
+from the resistor tap (16.4 mV at tt) where the comparator bench finds 15.4 mV, starts the decay
+at the full step with the output settled, and ignores the recovery from the previous trial, and
+each of these lowers the current it asks for. The curves of ENC against detector capacitance and
+of code against comparator offset come from ``make model-curves`` (``bench/model_curves.py``),
+outside CI, and are drawn in the datasheet.
+
 Benches
 -------
 
@@ -511,6 +649,19 @@ Benches
        prints random_misses, the calibrations against a model that decides at random within one
        code of its threshold (ten seeds, six thresholds) that end with fail or more than two codes
        from the threshold.
+   * - model
+     - ``bench/model.py``: the noise model against the transistors (see Noise model). It prints
+       every term, model_enc_e, transistor_enc_e with the enc bench's groups, enc_error_pct,
+       the form factors, and the calibration model's code and tau_f with and without a 3 sigma
+       comparator offset.
+   * - flow
+     - ``bench/flow.py``: the controller through the kit's stock OpenROAD flow (``flow/``,
+       described in doc/flow.rst). It prints setup_slack_ns and hold_slack_ns, the worst over
+       the slow and fast corners, and violations.
+   * - model_curves
+     - ``bench/model_curves.py`` in ``bench/model_curves.toml``, outside CI: the model at
+       detector capacitances of 0.1 to 5 pF at the code calibrated with 2 pF, and the code
+       against comparator offsets of -2.1 to +2.1 mV.
    * - doubled_wait
      - ``bench/doubled_wait.py`` in ``bench/doubled_wait.toml``, outside CI: two channel runs
        without test charges, with the controller's waits as built and doubled, printing both

@@ -50,7 +50,9 @@ First review
      - costs margin
      - vref tracks a replica of the input device's Vgs plus 0.15 V; strong-inversion sinks with a
        gate filter; every device group is a line of the noise table.
-     - enc bench prints one term for each device group (input, folding, feedback, shaper, other)
+     - enc bench prints one term for each device group (input, folding, feedback, shaper, other);
+       model bench prints every term of the noise model beside them at each corner (row
+       model_agreement: 3.2, 2.5 and 4.9 % at tt, slow and fast)
    * - R5
      - A passive CR on the preamplifier output adds 136 e- of kT/C noise at 1 pF, and 5 pF to cure
        it costs charge collection.
@@ -114,7 +116,8 @@ Second review
      - blocks baseline_return and model_agreement
      - return_pct is the magnitude of the deviation from the pre-pulse baseline over the
        magnitude of the peak. The model's enc_error_pct must be an absolute value.
-     - tests of return_pct with a tail of each sign; the model is not built yet (pending)
+     - tests of return_pct with a tail of each sign; tests of the model bench's enc_error_pct
+       with the model above and below the transistors
 
 Review of the first circuit
 ---------------------------
@@ -272,8 +275,9 @@ specification, the locked rows and the reference manual only, by hand calculatio
        model must carry.
      - blocks a row if the drawn cell differs
      - The layout draws 7.5/0.5 um fingers and LVS matches; the manual is corrected. The model
-       is not built yet.
-     - signoff/preamp_core.toml (lvs); enc bench on the extracted core
+       reads the folding source's size from the extracted netlist and carries its noise as a
+       term of its own (117, 111 and 118 e- at tt, slow and fast).
+     - signoff/preamp_core.toml (lvs); enc bench on the extracted core; model bench
    * - D4
      - The vcm buffer's offset may enter the threshold vth - vcm directly, and the comparator's
        fast sigma of 0.61 mV rests on 10 samples.

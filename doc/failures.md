@@ -399,3 +399,28 @@ is wider than the finger, and the bar and its strap began at the finger's edge. 
 **The rule bench was refused.** signoff gives a command bench in an analog configuration a cell,
 and takes its figures only when the command reads the extracted netlist. Fix: the rule script
 takes that netlist and refuses one that does not define the top cell it measures.
+
+## Noise model
+
+**The first model read 9 to 12 % low.** It referred every bias line to the input through a hand
+formula: the gate line through the capacitance that the pole-zero copies leave over, the folding
+and output-sink gates through their gm over the input's. On the transistors the gate line reached
+the input about 1.4 times as strongly in the shaper's band, the output sink about 1.6 times, and
+the master bias current reached the shaper through its bias pin, which the model did not count.
+The weighting function, the shaper's response behind a single closed-loop pole, also peaked 2 ns
+early, so F_v / t_p read 13 % high. The model missed the 10 % row at fast (11.9 %). Fix: a bench of
+the drawn core alone, its bias ports on sources and pz held at the shaper's level, gives the
+current into pz for a charge at the input and for a volt on each port. The weighting function is
+the core's current gain through the shaper, its peak the two charge responses convolved, and each
+bias line and each device on a gate port of its own is referred through that port. The model now
+reads 3.2, 2.5 and 4.9 % low.
+
+**The induced gate noise was counted twice.** The kit's transistor model carries the induced gate
+noise as its own generator, which reaches the drain in the device bench with the gate on a source.
+The first model took the whole white drain density as channel noise and added the gate-induced term
+of the reference on top. Fix: the device bench writes the channel and induced-gate generators apart,
+and the model uses each for its own term.
+
+**The core bench's transient took two minutes.** With a 20 ps step over 700 ns on the extracted core
+the impulse response alone took 114 s at tt. Fix: the test charge comes 20 ns into the run and the
+step is 100 ps; the response is resampled to 50 ps for the convolution.
