@@ -144,3 +144,60 @@ def edges_between(time, clock, supply, start, stop):
     """Rising clock edges in (start, stop]."""
     times = crossings(time, clock, 0.5 * supply, rising=True)
     return int(np.count_nonzero((times > start) & (times <= stop)))
+
+
+def recovery_time(time, signal, start, baseline, bound, hold):
+    """Time from start until the signal is back within bound of baseline for good.
+
+    The signal must leave the band after start, and stay inside it for at least hold seconds
+    before the record ends.
+    """
+    if not bound > 0 or not hold > 0:
+        raise MeasureError("the band and the hold time must be positive")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"start {start:g} s is outside the record")
+    index = np.nonzero(time >= start)[0]
+    excess = np.abs(signal[index] - baseline) - bound
+    outside = np.nonzero(excess > 0)[0]
+    if len(outside) == 0:
+        raise MeasureError("the signal never leaves the band")
+    last = outside[-1]
+    if last + 1 == len(index):
+        raise MeasureError("the signal is outside the band at the end of the record")
+    before, after = index[last], index[last + 1]
+    share = excess[last] / (excess[last] - excess[last + 1])
+    back = time[before] + share * (time[after] - time[before])
+    if time[-1] - back < hold:
+        raise MeasureError(f"the record ends {(time[-1] - back) * 1e9:.0f} ns after the signal "
+                           f"is back, short of {hold * 1e9:.0f} ns")
+    return float(back - start)
+
+
+def linear_range(charges, peaks, fit_limit, tolerance):
+    """Largest charge up to which every peak lies within tolerance of the line through the small charges.
+
+    The line is a least-squares fit through the points at or below fit_limit, at least three.
+    Returns that charge and the relative deviation of every point, in rising order of charge.
+    """
+    charges = np.asarray(charges, dtype=float)
+    peaks = np.asarray(peaks, dtype=float)
+    if charges.shape != peaks.shape or charges.ndim != 1:
+        raise MeasureError("charges and peaks differ in length")
+    if not (np.all(np.isfinite(charges)) and np.all(np.isfinite(peaks))):
+        raise MeasureError("charges or peaks are not finite")
+    if np.any(charges <= 0) or np.any(peaks <= 0):
+        raise MeasureError("charges and peaks must be positive")
+    order = np.argsort(charges)
+    charges, peaks = charges[order], peaks[order]
+    if np.any(np.diff(charges) == 0):
+        raise MeasureError("a charge comes twice")
+    small = charges <= fit_limit
+    if np.count_nonzero(small) < 3:
+        raise MeasureError(f"fewer than three charges at or below {fit_limit:g} to fit")
+    slope, offset = np.polyfit(charges[small], peaks[small], 1)
+    deviation = peaks / (slope * charges + offset) - 1
+    inside = np.abs(deviation) <= tolerance
+    if not inside[0]:
+        raise MeasureError("the smallest charge is off the fitted line")
+    count = len(inside) if np.all(inside) else int(np.argmin(inside))
+    return float(charges[count - 1]), charges, deviation
