@@ -2,7 +2,8 @@
 
 Every figure comes from the channel with the extracted preamplifier core and the other blocks as
 schematics. The channel figures are measured again from each run's waveforms by the channel
-bench's own measurements. The linear range is the largest charge up to which every shaped peak
+bench's own measurements. The detector capacitance counts the bench's 0.1 pF test capacitor,
+which loads the input alone at 0 pF. The linear range is the largest charge up to which every shaped peak
 stays within 1 % of the straight line fitted through the peaks at 5 fC and below. The recovery is
 the time from the 50 fC charge until the shaper output is back, for good, within 1 % of the 10 fC
 peak of its baseline.
@@ -55,6 +56,13 @@ def sweep(folder, corner, parameter):
     return sorted((float(run.rsplit("_", 1)[1]), run) for run in runs)
 
 
+def point(values, value):
+    found = np.nonzero(np.isclose(values, value, rtol=1e-6, atol=0))[0]
+    if len(found) != 1:
+        raise MeasureError(f"no single point at {value:g} among {len(values)}")
+    return int(found[0])
+
+
 def save(figure, name):
     figure.tight_layout()
     figure.savefig(os.path.join(HERE, name), metadata=METADATA)
@@ -98,9 +106,10 @@ def detector_sweep(folder):
         gain.plot(detectors, gains, "o-", color=COLOURS[corner], label=corner)
     peaking.set_ylabel("peaking time (ns)")
     peaking.legend(fontsize=8)
-    peaking.set_title(f"10 fC pulse, calibrated at each detector capacitance ({SOURCE})")
+    peaking.set_title(f"peaking and gain against detector capacitance, tt slow fast ({SOURCE})\n"
+                      "10 fC, calibrated at each capacitance", fontsize=10)
     gain.set_ylabel("gain (mV/fC)")
-    gain.set_xlabel("detector capacitance with the 0.1 pF test capacitor (pF)")
+    gain.set_xlabel("detector capacitance, 0.1 pF test capacitor included (pF)")
     save(figure, "detector_sweep.png")
 
 
@@ -115,9 +124,8 @@ def charge_sweep(folder):
     for charge, peak, error in zip(charges, peaks, deviation):
         print(f"charge {charge * 1e15:g} fC: peak {peak:.1f} mV, {100 * error:+.2f} % from the line")
 
-    reference = dict(points)
-    band = TOLERANCE * peaks[np.isclose(charges, REFERENCE_CHARGE)][0] * 1e-3
-    time, shaped = large_pulse(reference[next(c for c in reference if np.isclose(c, LARGEST_CHARGE))])
+    band = TOLERANCE * peaks[point(charges, REFERENCE_CHARGE)] * 1e-3
+    time, shaped = large_pulse(points[point(charges, LARGEST_CHARGE)][1])
     recovery = recovery_time(time, shaped, 0.0, 0.0, band, RECOVERY_HOLD)
     print(f"linear range up to {largest * 1e15:g} fC, recovery after 50 fC {recovery * 1e9:.0f} ns "
           f"to within {band * 1e3:.2f} mV")
@@ -125,7 +133,7 @@ def charge_sweep(folder):
     figure, (transfer, tail) = plt.subplots(2, 1, figsize=(6.4, 5.6), dpi=80)
     line = np.linspace(0, charges[-1], 50)
     transfer.plot(line * 1e15, (slope * line + offset), color="grey", lw=0.8,
-                  label="line through 1 to 5 fC")
+                  label=f"line through {FIT_LIMIT * 1e15:g} fC and below")
     transfer.plot(charges * 1e15, peaks, "o", color="tab:blue", label="shaped peak")
     transfer.axvline(largest * 1e15, color="tab:red", lw=0.8, ls="--",
                      label=f"within 1 % up to {largest * 1e15:g} fC")
