@@ -36,7 +36,7 @@ sizing:
 
 # outside CI: the runs behind the datasheet's curves, each point its own calibrated run
 CURVE_DETECTORS := 0,1e-12,2e-12,3e-12,4e-12,5e-12
-CURVE_CHARGES := 1e-15,2e-15,5e-15,10e-15,15e-15,20e-15,30e-15,40e-15,50e-15
+CURVE_CHARGES := 1e-15,2e-15,5e-15,6e-15,7e-15,8e-15,10e-15,15e-15,20e-15,30e-15,40e-15,50e-15
 curves: curves-channel curves-detector curves-charge curves-loop
 
 curves-channel: rtl layout
