@@ -51,9 +51,9 @@ curves-charge: rtl layout
 curves-loop: rtl layout
 	signoff sim $(CONFIG) loop --corner tt --samples 0 -j 3 --out build/curves/loop
 
-# needs doc/requirements.txt and the runs of make curves
+# needs doc/requirements.txt and the runs of make curves and make model-curves
 plots: layout-plot
-	$(PYTHON) doc/plots.py build/curves
+	$(PYTHON) doc/plots.py build/curves build/model_curves
 
 unit: rtl
 	$(PYTHON) -m pytest -q tests
