@@ -25,8 +25,9 @@ the least parallel noise. The preamplifier's core is drawn.
                                          (clk 10 MHz, rst_n, done, fail)
 ```
 
-The design is described in the reference manual, `doc/channel.rst`. The review of the plan is in
-`doc/design_review.rst`, and each design failure met so far, with its cause and fix, in
+The datasheet is `doc/datasheet.rst`, and the design is described in the reference manual,
+`doc/channel.rst`, with the controller's layout flow in `doc/flow.rst`. The review of the plan is
+in `doc/design_review.rst`, and each design failure met so far, with its cause and fix, in
 `doc/failures.md`.
 
 ## Results
@@ -53,8 +54,9 @@ figures and reasons.
 | shaper_stability | at least 55 deg | 106.9 | 111.0 | 103.4 | shaper_loop |
 | bias_startup | at most 2 us | 1.48 | 1.86 | 1.30 | startup |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic |
-| model_agreement | at most 10 % | not built | | | |
-| flow_setup_slack, flow_hold_slack, flow_routing | | not built | | | |
+| model_agreement | at most 10 % | 3.2 | 2.5 | 4.9 | model |
+| flow_setup_slack, flow_hold_slack (slow and fast, 5 % derate) | at least 0 ns | 8.43, 0.09 | | | flow |
+| flow_routing | 0 | 0 | | | flow |
 
 The project's own rows, from the same run:
 
@@ -78,15 +80,23 @@ The project's own rows, from the same run:
 All 30 mismatch samples calibrate. `signoff run signoff/preamp_core.toml` signs the drawn core off
 on its own: zero DRC errors in the kit's KLayout deck, an LVS match, zero violations of the
 project's own check of LU.b and the wide-metal spacing rules (`layout/rules.py`), and the planted
-layout fault caught. The crossings of the specification's ranges are recorded in
+layout fault caught. The channel's own run catches its three planted faults: the replica loop's
+capacitor left at its earlier size (replica_loop_stability), the servo's gain resistor drawn ten
+times short (baseline_shift) and the controller's fail flag left out of its reset (logic_reset).
+The crossings of the specification's ranges are recorded in
 `doc/crossings.rst`.
+
+The noise model (`model/enc_model.py`, bench `model`) agrees with the transistors' ENC within
+3.2, 2.5 and 4.9 % at tt, slow and fast; its terms are listed in the reference manual. The model
+bench takes every parameter from block benches at the same corner and code.
 
 ![Calibration and shaped pulse at tt](doc/channel_tt.png)
 
 The figure shows the calibration (preamplifier output and the trial codes) and the shaped 10 fC
-pulse at 2 pF, from the same run at tt, with the extracted core. It is drawn by `doc/plots.py`
-(`make plots`, which needs the packages in `doc/requirements.txt`), which also draws the loop
-gain in `doc/loop_tt.png`. The layout is in `doc/preamp_core.png` (`make layout-plot`).
+pulse at 2 pF at tt, with the extracted core. It and the datasheet's other curves are drawn by
+`doc/plots.py` (`make plots`, which needs the packages in `doc/requirements.txt`) from the runs of
+`make curves` and `make model-curves`, which lie outside CI. The layout is in
+`doc/preamp_core.png` (`make layout-plot`).
 
 ## Use
 
@@ -97,8 +107,10 @@ make test     # what CI runs: unit tests, then signoff run on every configuratio
 
 Other targets: `make bench BENCH=enc CORNER=fast` runs one bench at one corner, `make layout`
 writes the core's GDS and `make extract` matches it against its schematic, `make crossings` and
-`make doubled-wait` make the records outside CI, `make tables` regenerates the gm/ID and delay
-tables, and `make sizing` prints the input-device choice.
+`make doubled-wait` make the records outside CI, `make curves` and `make model-curves` make the
+runs behind the datasheet's curves (about an hour on three cores), `make flow` routes the
+controller, `make tables` regenerates the gm/ID and delay tables, and `make sizing` prints the
+input-device choice.
 
 ## Tools
 
@@ -110,8 +122,10 @@ The project needs these on the machine:
 | ngspice 45 with OSDI and XSPICE d_cosim | every transistor-level bench |
 | Icarus Verilog 13 (iverilog, vvp) | the controller in its testbenches and in d_cosim |
 | Yosys with read_slang | reading the controller |
+| OpenROAD flow scripts in `$FLOW_HOME` (platform ihp-sg13g2), OpenROAD and KLayout | the controller's layout and its DRC |
 | IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` | device models and standard cells |
-| Python 3.11 with numpy, pytest and gdstk | measurements, the layout and rule scripts, the sizing script and the unit tests |
+| Python 3.11 with numpy, pytest and gdstk | measurements, the noise model, the layout and rule scripts, the sizing script and the unit tests |
+| matplotlib (`doc/requirements.txt`) | the plots, outside CI |
 
 `.ci/run` installs the Python packages into a virtual environment and checks that the other
 tools are present.
@@ -123,8 +137,9 @@ tools are present.
 | spice/ | one subcircuit a block (the preamplifier as a drawn core and a schematic bias leaf), the top cells in channel.spice, the controller's d_cosim wrapper |
 | bench/ | ngspice decks and command benches, and the measurement code they share |
 | rtl/ | the controller, its self-checking testbench and its reset test |
-| model/ | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, the injection plate's delay table, their generators, and the input sizing script |
+| model/ | the noise and calibration model, gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, the injection plate's delay table, their generators, and the input sizing script |
+| flow/ | the controller's OpenROAD flow script, its configuration and constraints |
 | layout/ | the gdstk script of the preamplifier core and the project's own rule script |
 | signoff/ | the channel's configuration, the core's configuration, the locked limits and the pending list |
 | tests/ | unit tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | reference manual, design review, crossing runs, failure notes and plots |
+| doc/ | datasheet, reference manual, flow page, design review, crossing runs, failure notes and plots |
