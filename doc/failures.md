@@ -146,6 +146,15 @@ channel bench after the changes above. Peaking is 26.4 ns (slow_cold_high), 22.2
 1.54 %. Before the changes ff_wcs gave 32.4 ns, 1.71 % and a vcm excursion of 7.1 mV. The pole-zero
 match at fast devices with slow passives has not been analysed yet, and this case stays open.
 
+**Linear only to 7 fC.** The charge sweep of `make curves` (tt, 2 pF) stays within 1 % of the line
+through the small charges up to 7 fC, is 3 % low at 10 fC and flattens near 179 mV above about
+15 fC. A 30 fC point with the shaper's inner nodes saved showed out1 falling from 0.515 V to
+0.172 V, 18 mV above amp1's tail, so amp1's pair leaves saturation, pz rises by 71 mV and the
+follower amp2 bottoms out as well. The first stage gives out1 about 0.2 V of swing for 10 fC, so
+roughly 13 fC is its ceiling. Not fixed: no row of the specification bounds the linear range, and a
+shaper change needs every noise and timing run again. A larger C1 with R1 lowered to keep R1 C1,
+with the gain recovered in C3 and C4, would act on the cause at the cost of R1's parallel noise.
+
 ## Bias
 
 **vref below 0.5 V.** The first replica of the input device (L = 0.5 um) gave Vgs + 0.15 V of
