@@ -1,4 +1,4 @@
-"""Calibration code with the controller's waits as built and doubled, from two channel runs.
+"""Calibration code with the controller's waits as built, doubled apart and doubled together.
 
 Each run uses the channel deck without its test charges, which would fall inside the longer
 calibration, and a controller image built with the wait lengths of that run.
@@ -18,7 +18,8 @@ STOP_TIME = 16e-6
 READ_DELAY = 200e-9
 CODE_BITS = ["v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
 VECTORS = ["v(vdd)", "v(clk)", "v(rst_n)", "v(done)", "v(fail)", *CODE_BITS]
-WAITS = {"built": (3, 5), "doubled": (6, 10)}
+WAITS = {"built": (3, 5), "recovery_doubled": (6, 5), "settle_doubled": (3, 10),
+         "doubled": (6, 10)}
 
 
 def calibration_result(time, vectors):
@@ -36,11 +37,22 @@ def calibration_result(time, vectors):
             "cycles": edges_between(time, vectors["v(clk)"], supply, release, done_time)}
 
 
-def compare(built, doubled):
-    return {"cal_code": built["code"], "cal_code_doubled": doubled["code"],
-            "code_change": abs(doubled["code"] - built["code"]),
-            "fail_built": built["fail"], "fail_doubled": doubled["fail"],
-            "cal_cycles_doubled": doubled["cycles"]}
+def compare(results):
+    """Code, fail flag and cycles of each variant, and its code's change from the code as built."""
+    missing = [name for name in WAITS if name not in results]
+    if missing:
+        raise MeasureError(f"no calibration result for {' '.join(missing)}")
+    built = results["built"]
+    figures = {"cal_code": built["code"], "fail_built": built["fail"]}
+    for name in WAITS:
+        if name == "built":
+            continue
+        result = results[name]
+        figures[f"cal_code_{name}"] = result["code"]
+        figures[f"code_change_{name}"] = abs(result["code"] - built["code"])
+        figures[f"fail_{name}"] = result["fail"]
+        figures[f"cal_cycles_{name}"] = result["cycles"]
+    return figures
 
 
 def controller(folder, name, recovery, settle):
@@ -96,7 +108,7 @@ def main():
             loopgain.run_ngspice(deck, folder)
             time, vectors = read_wrdata(os.path.join(folder, f"channel_{name}.dat"), VECTORS)
             results[name] = calibration_result(time, vectors)
-        figures = compare(results["built"], results["doubled"])
+        figures = compare(results)
     except MeasureError as error:
         return harness.fail(error)
     harness.report(figures)
