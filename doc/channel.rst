@@ -317,9 +317,37 @@ at 9.8 us.
      - cycles at the trial code before the charge
 
 A trial lasts RECOVERY + SETTLE + 2 cycles. The doubled-wait run (``make doubled-wait``, outside
-CI) builds the controller with 6 and 10 and compares its code with the code as built. Its record
-on the schematic gave codes 8 and 9 at tt, 15 and 14 at slow and 5 and 5 at fast, with fail low
-and done on edge 111 in the doubled runs.
+CI) builds the controller with RECOVERY doubled (6 and 5), SETTLE doubled (3 and 10) and both
+doubled (6 and 10), and compares each code with the code as built. The doubled controllers take
+more than the 64 cycles of the row calibration_cycles, which the run does not check. Its record on
+the schematic is below. Fail stays low in every run, and done rises on clock edge 81, 93 and 111
+in the three doubled runs at every corner. Doubling RECOVERY leaves the code where it is, and
+doubling SETTLE, alone or with RECOVERY, lowers it by one at every corner.
+
+.. list-table:: Calibrated code, doubled-wait run, schematic
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - as built (3, 5)
+     - RECOVERY doubled (6, 5)
+     - SETTLE doubled (3, 10)
+     - both doubled (6, 10)
+   * - tt
+     - 9
+     - 9
+     - 8
+     - 8
+   * - slow
+     - 16
+     - 16
+     - 15
+     - 15
+   * - fast
+     - 6
+     - 6
+     - 5
+     - 5
 
 Layout of the preamplifier core
 -------------------------------
@@ -663,9 +691,10 @@ Benches
        detector capacitances of 0.1 to 5 pF at the code calibrated with 2 pF, and the code
        against comparator offsets of -2.1 to +2.1 mV.
    * - doubled_wait
-     - ``bench/doubled_wait.py`` in ``bench/doubled_wait.toml``, outside CI: two channel runs
-       without test charges, with the controller's waits as built and doubled, printing both
-       codes and their difference.
+     - ``bench/doubled_wait.py`` in ``bench/doubled_wait.toml``, outside CI: four channel runs
+       without test charges, with the controller's waits as built, with RECOVERY or SETTLE
+       doubled alone and with both doubled, printing each code, fail flag and cycle count and
+       each code's difference from the code as built.
 
 The benches are run by ``signoff``, which supplies the models of each corner and the mismatch
 samples. ngspice has no periodic noise analysis and its devices are silent in transient, so the
