@@ -127,6 +127,16 @@ supply ramp. The folding gate sits near mid-supply, where both devices of a tran
 are close to threshold at the slow corner. Its switches are therefore 4 um wide, and its PMOS
 switch has a well of its own on the driven side, which removes the body effect.
 
+The same timer holds the input at vgs through a 1/0.13 um transmission gate, so the input is
+charged with the supply ramp, and the charge that the output's rise puts onto Cf is taken by the
+gate instead of the If sink. Without it the input was charged only through Mf once the output had
+swung to the supply. With ss devices at 1.32 V and -20 C the output reached 1.24 V, Mf's larger
+drive carried the input 36 mV past its level (9 mV at 1.08 V), and the amplifier pulled the output
+to ground to take that charge back. The output then climbed back at If/Cf, about 0.6 V/us at code
+31, and the bias took 2.37 us to settle. While the gate is closed the output at code 31 sits up to
+37 mV above its level, because vgs lies 1.5 mV below the input's own level, and it returns
+into its 2 mV band as the gate opens.
+
 The preamplifier's loop gain (``loop`` bench, broken at the input device's gate leads) falls
 from about 90 dB with one dominant pole and crosses unity between 26 MHz (5 pF) and 390 MHz
 (0 pF). Its phase shows two leads. The first, between 0.3 and 5 MHz, is the feedback network

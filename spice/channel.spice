@@ -3,7 +3,7 @@
 
 .subckt preamp in out pz ibias ifb vref vgs vdd vss
 xcore in out pz gate rdrain vref bpfilt vbcfilt vbpcfilt vbncfilt sinkgate ifsink vdd vss preamp_core
-xbias ibias ifb vgs gate rdrain bpfilt vbcfilt vbpcfilt vbncfilt sinkgate ifsink vdd vss preamp_bias
+xbias in ibias ifb vgs gate rdrain bpfilt vbcfilt vbpcfilt vbncfilt sinkgate ifsink vdd vss preamp_bias
 .ends preamp
 
 .subckt channel_front in out sh_out vcal code4 code3 code2 code1 code0 inj cmp_rst cmp_clk cmp vdd vss

@@ -1,6 +1,6 @@
 * preamplifier bias: mirrors, filters, replicas and the if mirror
 
-.subckt preamp_bias ibias ifb vgs gate rdrain bpfilt vbcfilt vbpcfilt vbncfilt sinkgate ifsink vdd vss
+.subckt preamp_bias in ibias ifb vgs gate rdrain bpfilt vbcfilt vbpcfilt vbncfilt sinkgate ifsink vdd vss
 
 * bias from ibias
 xmb ibias ibias vss vss sg13_lv_nmos w=20u l=1u ng=4
@@ -48,6 +48,11 @@ xbycascn vbc settle vbcfilt vss sg13_lv_nmos w=1u l=0.13u
 xbycascp vbc settleb vbcfilt vdd sg13_lv_pmos w=1u l=0.13u
 xbypcn vbpc settle vbpcfilt vss sg13_lv_nmos w=1u l=0.13u
 xbypcp vbpc settleb vbpcfilt vdd sg13_lv_pmos w=1u l=0.13u
+* input precharge to the replica's level during the bypass. without it the input was charged only
+* by mf once the output swung to the supply, and at 1.32 v and -20 c it overshot by 36 mv; the
+* output then fell to ground and climbed back at if/cf for a microsecond
+xpren in settle vgs vss sg13_lv_nmos w=1u l=0.13u
+xprep in settleb vgs vdd sg13_lv_pmos w=1u l=0.13u
 
 * cascode gate filters; the input cascode gate reaches in through cgd of the input device
 * the pmos cascode gate gets 2.4 pf because cgd of xmpc couples out onto it, and with 0.6 pf the
