@@ -6,8 +6,9 @@ fast devices with the high supply, the hot end and bcs passives. The specificati
 allow the crossings below, and each block's shortest bench was run once at each of them with
 ``make crossings`` (``bench/crossings.toml``, which adds these corners to the channel
 configuration). The preamplifier core is simulated as extracted from its layout and the other
-blocks from their schematics. The figures are from the run of that target on the design as
-committed with this page, with no mismatch samples. These runs are outside CI.
+blocks from their schematics. The figures are from the run of that target, with no mismatch
+samples, and the channel and start-up benches were run again at every crossing once the input
+precharge had been added to the preamplifier bias. These runs are outside CI.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -84,12 +85,12 @@ committed with this page, with no mismatch samples. These runs are outside CI.
      - 1.27
      - 2.58
    * - calibration step ratio (at least 0.95)
-     - 1.17
+     - **0.90**
      - **0.87**
      - **0.86**
      - **0.94**
    * - trial baseline (at most 2 mV)
-     - **4.9**
+     - **5.0**
      - **4.2**
      - **2.8**
      - 1.2
@@ -129,10 +130,10 @@ committed with this page, with no mismatch samples. These runs are outside CI.
      - 70.2
      - 72.6
    * - bias start-up (at most 2 us)
-     - **2.37**
-     - 1.38
+     - 1.72
+     - 1.36
      - 1.68
-     - 1.59
+     - 1.61
    * - baseline shift over the codes (at most 2 mV)
      - 0.28
      - 0.93
@@ -149,11 +150,14 @@ committed with this page, with no mismatch samples. These runs are outside CI.
      - 4.7
      - 2.9
 
-Every block works at every crossing, and the channel calibrates at each. Four figures miss their
-rows and stand in ``signoff/pending``. The return at ff_wcs (1.54 %) has no cause found yet. The
-bias start-up at slow_cold_high takes 2.37 us, set by the preamplifier output at code 31; in the
-same run the output at code 0, which the controller never applies in reset, is still slewing up
-from 0.13 V at a few nA at the end of the 8 us run. The trial baselines miss at three crossings
-for the cause given under the row trial_baseline, and the calibration step ratio misses at three
-for the cause given under calibration_step_ratio. Its reading of 1.17 at slow_cold_high was not
-examined.
+Every block works at every crossing, and the channel calibrates at each. Three rows miss at one
+or more crossings and stand in ``signoff/pending``. The return at ff_wcs (1.54 %) has no cause
+found yet. The trial baselines miss at three crossings for the cause given under the row
+trial_baseline, and the calibration step ratio misses at all four for the cause given under
+calibration_step_ratio, as it does at the sign-off corners.
+
+Before the input precharge, the bias start-up at slow_cold_high took 2.37 us, set by the
+preamplifier output at code 31, and the output at code 0 was still slewing up from 0.13 V at a few
+nA at the end of the 8 us run. The calibration step ratio read 1.17 there. With the precharge it
+reads 0.90, as at the other corners. The trial baseline there moved from 4.9 to 5.0 mV, and the
+other channel figures at the four crossings did not change.
