@@ -90,7 +90,7 @@ pending:
 
 test: unit pending signoff
 
-# outside CI: calibration with the controller's waits as built and doubled, at each corner
+# outside CI: calibration with the controller's waits as built, doubled apart and doubled together
 doubled-wait:
 	signoff sim bench/doubled_wait.toml doubled_wait --corner tt,slow,fast --samples 0 -j 2 --out build/doubled_wait
 
