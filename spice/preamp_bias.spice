@@ -49,7 +49,7 @@ xbycascp vbc settleb vbcfilt vdd sg13_lv_pmos w=1u l=0.13u
 xbypcn vbpc settle vbpcfilt vss sg13_lv_nmos w=1u l=0.13u
 xbypcp vbpc settleb vbpcfilt vdd sg13_lv_pmos w=1u l=0.13u
 * input precharge to the replica's level during the bypass. without it the input was charged only
-* by mf once the output swung to the supply, and at 1.32 v and -20 c it overshot by 36 mv; the
+* by mf once the output swung to the supply, and at 1.32 v and -20 c it overshot by 36 mv. the
 * output then fell to ground and climbed back at if/cf for a microsecond
 xpren in settle vgs vss sg13_lv_nmos w=1u l=0.13u
 xprep in settleb vgs vdd sg13_lv_pmos w=1u l=0.13u
