@@ -64,24 +64,24 @@ committed with this page, with no mismatch samples. These runs are outside CI.
      - 21.1
      - 26.8
    * - gain (5 to 40 mV/fC)
-     - 12.2
+     - 12.3
      - 6.9
      - 11.2
-     - 8.8
+     - 8.5
    * - return (at most 1 %)
-     - 0.14
-     - 0.71
+     - 0.15
+     - 0.46
      - 0.05
-     - **1.54**
+     - 0.39
    * - calibration cycles (at most 64)
      - 63
      - 63
      - 63
      - 63
    * - power (mW)
-     - 1.54
+     - 1.55
      - 2.25
-     - 1.27
+     - 1.28
      - 2.58
    * - calibration step ratio (at least 0.95)
      - 1.17
@@ -149,11 +149,13 @@ committed with this page, with no mismatch samples. These runs are outside CI.
      - 4.7
      - 2.9
 
-Every block works at every crossing, and the channel calibrates at each. Four figures miss their
-rows and stand in ``signoff/pending``. The return at ff_wcs (1.54 %) has no cause found yet. The
-bias start-up at slow_cold_high takes 2.37 us, set by the preamplifier output at code 31; in the
-same run the output at code 0, which the controller never applies in reset, is still slewing up
-from 0.13 V at a few nA at the end of the 8 us run. The trial baselines miss at three crossings
+Every block works at every crossing, and the channel calibrates at each. Three figures miss their
+rows and stand in ``signoff/pending``. The return at ff_wcs first read 1.54 %, because the tail
+filter of the third shaper amplifier still settled at the 10 fC pulse and moved the shaper's
+baseline by 1.7 mV/us. The filter is now about 0.4 us, and the channel table holds the runs made
+after that change. The bias start-up at slow_cold_high takes 2.37 us, set by the preamplifier
+output at code 31; in the same run the output at code 0, which the controller never applies in
+reset, is still slewing up from 0.13 V at a few nA at the end of the 8 us run. The trial baselines miss at three crossings
 for the cause given under the row trial_baseline, and the calibration step ratio misses at three
 for the cause given under calibration_step_ratio. Its reading of 1.17 at slow_cold_high was not
 examined.
