@@ -65,24 +65,24 @@ precharge had been added to the preamplifier bias. These runs are outside CI.
      - 21.1
      - 26.8
    * - gain (5 to 40 mV/fC)
-     - 12.2
+     - 12.3
      - 6.9
      - 11.2
-     - 8.8
+     - 8.5
    * - return (at most 1 %)
-     - 0.14
-     - 0.71
+     - 0.15
+     - 0.46
      - 0.05
-     - **1.54**
+     - 0.39
    * - calibration cycles (at most 64)
      - 63
      - 63
      - 63
      - 63
    * - power (mW)
-     - 1.54
+     - 1.55
      - 2.25
-     - 1.27
+     - 1.28
      - 2.58
    * - calibration step ratio (at least 0.95)
      - **0.90**
@@ -150,14 +150,13 @@ precharge had been added to the preamplifier bias. These runs are outside CI.
      - 4.7
      - 2.9
 
-Every block works at every crossing, and the channel calibrates at each. Three rows miss at one
-or more crossings and stand in ``signoff/pending``. The return at ff_wcs (1.54 %) has no cause
-found yet. The trial baselines miss at three crossings for the cause given under the row
-trial_baseline, and the calibration step ratio misses at all four for the cause given under
-calibration_step_ratio, as it does at the sign-off corners.
+Every block works at every crossing, and the channel calibrates at each. Two rows miss at some
+crossings and stand in ``signoff/pending``: the trial baselines miss at three crossings for the
+cause given under the row trial_baseline, and the calibration step ratio misses at all four for
+the cause given under calibration_step_ratio, as it does at the sign-off corners.
 
-Before the input precharge, the bias start-up at slow_cold_high took 2.37 us, set by the
-preamplifier output at code 31, and the output at code 0 was still slewing up from 0.13 V at a few
-nA at the end of the 8 us run. The calibration step ratio read 1.17 there. With the precharge it
-reads 0.90, as at the other corners. The trial baseline there moved from 4.9 to 5.0 mV, and the
-other channel figures at the four crossings did not change.
+The return at ff_wcs first read 1.54 %, because the tail filter of the third shaper amplifier
+still settled at the 10 fC pulse and moved the shaper's baseline by 1.7 mV/us. The filter is now
+about 0.4 us. Before the input precharge, the bias start-up at slow_cold_high took 2.37 us, set by
+the preamplifier output at code 31, and the output at code 0 was still slewing up from 0.13 V at a
+few nA at the end of the 8 us run; the calibration step ratio read 1.17 there.
