@@ -119,8 +119,8 @@ saturation.
 The If sinks are strong-inversion NMOS devices (0.2/20 um) behind an rppd and cap_cmim gate
 filter. The folding, sink and cascode gates have filters of their own; without them the bias-line
 noise, multiplied by the mirror ratios, dominated the output noise. The folding and sink mirror
-filters (about 600 kOhm and 2.4 pF) and the two cascode filters of the folding branch (about
-1 MOhm and 1.35 pF on the input cascode) settle far too slowly for the first calibration trial,
+filters (about 4.3 MOhm and 2.4 pF) and the two cascode filters of the folding branch (about
+11 MOhm and 1.35 pF on the input cascode) settle far too slowly for the first calibration trial,
 so transmission gates short their resistors after power-up. An rppd and cap_cmim timer on the
 supply opens them 1.2 us (fast), 1.4 us (typical) and 1.7 us (slow) after the start of the
 supply ramp. The folding gate sits near mid-supply, where both devices of a transmission gate
@@ -175,7 +175,7 @@ with its tail has no room at that level with a 1.08 V supply. A 100 nA sink on t
 out1 about 90 mV above the virtual ground, which keeps the first stage's pair in saturation over
 the 0.2 V swing of a 10 fC pulse at the fast corner. The third amplifier is PMOS-input and works
 at vcm. Its pair runs about 8 % apart at the fast corner, so the noise of its tail current reaches
-the output, and its tail gate has an rppd and cap_cmim filter of about 0.3 us. Its virtual ground
+the output, and its tail gate has an rppd and cap_cmim filter of about 0.4 us. Its virtual ground
 lags by 40 to 60 mV during a 10 fC pulse and its tail follows, so it takes vcm through a filter
 of its own (about 200 kOhm and 1.2 pF). The swing then stays off the vcm line that the comparator
 and the threshold tap share. All amplifiers are five-transistor stages biased from the 10 uA on

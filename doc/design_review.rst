@@ -184,7 +184,7 @@ and by reading every netlist. Each finding below is fixed at its cause or stands
      - Bias-line noise was the largest group (249 e- at tt, 323 e- at fast), and the input's If
        sink added 74 e- of flicker noise.
      - costs ENC margin
-     - Mirror gate filters of about 600 kOhm, the input cascode's filter at about 1 MOhm, a
+     - Mirror gate filters of about 4.3 MOhm, the input cascode's filter at about 11 MOhm, a
        filtered tail on the third shaper amplifier, all behind a start-up bypass.
      - enc bench at three corners, on the extracted core
    * - C7

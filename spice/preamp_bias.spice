@@ -18,9 +18,10 @@ xmdv vgs vgs vss vss sg13_lv_nmos w=20u l=0.13u ng=4
 xmbnc vbnc bpf vdd vdd sg13_lv_pmos w=1.875u l=0.5u
 xmdnc vbnc vbnc vss vss sg13_lv_nmos w=0.5u l=2u
 
-* gate filters on the 44x and 12x mirrors, about 600 kohm and 2.4 pf; without them the mirror
-* noise, multiplied by the ratio, reads about 10 times the input device at the output. above
-* the corner the density falls only as 1/f, so the corner is kept near 70 khz
+* gate filters on the 44x and 12x mirrors, about 4.3 megohm (the kit's rppd counts l once for
+* each of the b + 1 strips) and 2.4 pf; without them the mirror noise, multiplied by the ratio,
+* reads about 10 times the input device at the output. above the corner the density falls only
+* as 1/f, so the corner is kept near 15 khz
 xrfold bpf bpfilt vss rppd w=0.5u l=1200u b=6
 xcfold vdd bpfilt cap_cmim w=40u l=40u
 xrsink ibias sinkgate vss rppd w=0.5u l=1200u b=6

@@ -54,7 +54,7 @@ xfb2 out2 sum2 vss rppd w=0.5u l=5u b=0
 
 * tail filter of the third amplifier
 * its pair runs about 8 % apart, so the bias line's noise on its tail reaches the output. the
-* filter is one straight length (about 0.3 mohm and 0.4 us), because the kit's rppd adds a whole
+* filter is one straight length (about 0.3 megohm and 0.4 us), because the kit's rppd adds a whole
 * l for each bend: with b=3 it took 2.6 us to settle, and at ff with wcs passives the output
 * still drifted 1.7 mv/us at the first pulse
 xrpbias pbias pbiasfilt vss rppd w=0.5u l=600u b=0

@@ -40,6 +40,35 @@ above 0.68 V. Fix: folding units of 7.5/0.5 um instead of 3/0.5 um (overdrive ne
 1.08 V the 20 fC peak over 20 times the 1 fC peak is now the same as at 1.3 V (0.91 at code 12
 in a static run), where it was 0.894 against 0.905 before.
 
+**Calibration step ratio of 0.895: Mf's Vsg during the rise.** At code 16 in a static run at tt,
+the 20 fC step gives 4.86 mV/fC against 5.23 mV/fC for 1 fC (0.929). With the gate line held by
+1 nF it is 0.901, and with 100 kOhm in series with the gate line, so that the line follows out
+through the gates and wells of Mf and the Mz copies, it is 0.998 (0.990 with 50 kOhm). The loss
+is Mf's weak-inversion current growing with its Vsg during the 8 to 11 ns rise. The channel figure
+is lower (0.895) because it sets the step at code 16 against the 1 fC step at the calibrated code,
+where less of the small step decays. The cascode branch's slew does not limit it: the output rises
+on this step, which turns the PMOS cascode further on.
+
+**Step ratio, attempt: 100 kOhm in the gate line.** An rppd of 100 kOhm between the gate line
+driver and the gate line. Mr shares the line, so the resistor and the line's capacitance put a
+pole in the replica servo loop. Its phase margin at code 31 was -12.6 deg at tt and -26.6 deg at
+fast (followers bench), and at tt the gate line oscillated and moved the output by about 10 mV.
+Not kept.
+
+**Step ratio, attempt: Mr on its own gate line, Mf and the Mz copies behind 100 kOhm.** A core port
+for Mr's gate driven by the follower, with Mf and the Mz copies behind 100 kOhm (layout changed,
+and the core's configuration passed). The ratio read 0.987, 0.984 and 0.985 at tt, slow and fast.
+The line's time constant of about 100 ns is close to tau_f, so the feedback rang: tau_f read 51 to
+54 ns, the calibrated code moved to 11, 25 and 6, and the trial baselines read 2.27, 0.73 and
+6.57 mV. Not kept.
+
+**Step ratio, attempt: the same split with 20 kOhm.** About 20 ns, so that the feedback does not
+ring. The replica loop kept 67 and 61 deg at tt and fast. The ratio read 0.975, 0.941 and 0.956 at
+tt, slow and fast, with codes 7, 12 and 5 and tau_f 83, 130 and 75 ns, and the trial baselines
+read 10.1, 8.0 and 3.4 mV: at tt the search now tries code 4, where the output is still recovering
+from code 31 at the release (the cause under the trial baselines). Not kept. The row stays open at
+0.895, 0.899 and 0.905; meeting it needs the trial-baseline cause fixed first.
+
 **Input device in triode after the folding reference was widened.** The input cascode's bias
 source mirrors the folding reference, whose gate voltage fell with the wider diode, and the input
 device's drain dropped to 34 mV at the slow corner. Fix: the cascode bias source scaled with the
@@ -140,11 +169,19 @@ puts Rpz C3 about 50 % above R1 C1. The return is now 0.16 % (typical), 0.13 % (
 (fast). With the three changes the ENC estimate is 292, 274 and 344 e- (317, 294 and 351 e- before
 them), and the shaper's amplifiers keep at least 103 degrees of phase margin.
 
-**Return of 1.54 % at the ff_wcs crossing.** The crossings of bench/crossings.toml were run on the
-channel bench after the changes above. Peaking is 26.4 ns (slow_cold_high), 22.2 ns (fast_hot_low),
-21.7 ns (ss_bcs) and 26.8 ns (ff_wcs), and every crossing returns within 0.72 % except ff_wcs, at
-1.54 %. Before the changes ff_wcs gave 32.4 ns, 1.71 % and a vcm excursion of 7.1 mV. The pole-zero
-match at fast devices with slow passives has not been analysed yet, and this case stays open.
+**Return of 1.54 % at the ff_wcs crossing: the third amplifier's tail filter still settling.** The
+pulse's own return at ff_wcs is 0.38 % in a static run from the operating point at code 10, and
+0.34 % for a charge put straight onto the shaper input, so neither the Mz copies against Mf nor
+Rpz C3 against R1 C1 sets it. In the channel run the shaper output drifted 1.7 mV/us before the
+10 fC pulse. pbiasfilt was 161 mV above pbias at 3 us and still 6 mV above it at 11.5 us, and o3
+moves by about 0.7 mV per mV of it. The 600 um filter resistor with b = 3 was 1.4 MOhm at ff_wcs
+and settled in about 2.6 us instead of the intended 0.3 us. Fix: b = 0 (about 0.3 MOhm and 0.4 us).
+The return at ff_wcs is now 0.39 %, and 0.15, 0.46 and 0.05 % at the other crossings. The channel
+figures at tt, slow and fast are unchanged apart from the return (0.13, 0.13 and 0.40 %) and the
+peaking at slow (28.9 ns). The shorter filter passes more of the bias current's noise: the ENC
+reads 296.9, 275.4 and 360.0 e- (347.4 e- at fast before), within the 500 e- row but above the
+350 e- stretch goal at fast. A start-up bypass on the longer filter, as in the preamplifier bias,
+would keep the old filtering; it has not been built.
 
 **Linear only to 7 fC.** The charge sweep of `make curves` (tt, 2 pF) stays within 1 % of the line
 through the small charges up to 7 fC, is 3 % low at 10 fC and flattens near 179 mV above about
@@ -154,6 +191,15 @@ follower amp2 bottoms out as well. The first stage gives out1 about 0.2 V of swi
 roughly 13 fC is its ceiling. Not fixed: no row of the specification bounds the linear range, and a
 shaper change needs every noise and timing run again. A larger C1 with R1 lowered to keep R1 C1,
 with the gain recovered in C3 and C4, would act on the cause at the cost of R1's parallel noise.
+
+**Filter resistors four to eleven times their stated value.** The kit's rppd takes its length as
+(b + 1) times l plus the bends, so a folded resistor with b bends is b + 1 strips of length l. The
+comments and the manual had counted l once: the folding and sink mirror filters (l = 1200 um,
+b = 6) are 4.3 MOhm and not 600 kOhm, the input cascode's filter (2000 um, b = 10) is 11 MOhm and
+not 1 MOhm, and the third amplifier's tail filter (600 um, b = 3) was 1.2 MOhm where 0.3 MOhm was
+meant. The values quoted in the older notes above are the mistaken ones. Every run used the kit's
+model, so the figures stand. Fix: the comments and the manual give the kit's values, and the tail
+filter is one straight length (b = 0, about 0.3 MOhm and 0.4 us), which the ff_wcs return needed.
 
 ## Bias
 
@@ -205,6 +251,22 @@ the output down to 0.25 V to take that charge off the detector, and the output t
 If/Cf (0.6 V/us at code 31), so settle_us was 2.57 us at slow. The output cannot be pulled up
 faster than If/Cf, so the amplifier must wake with the bias lines in place. Fix: the wider
 replica stack, which brings vgs and the cascode gate up within the ramp.
+
+**Start-up at ss devices, 1.32 V and -20 C took 2.37 us.** The input was charged only through Mf
+once the PMOS cascode gate came down after the ramp and the output swung towards the supply. At
+1.32 V the output reached 1.24 V, and Mf's larger drive carried the input 36 mV past its level
+(9 mV at 1.08 V, where the output peaked at 1.02 V). The amplifier pulled the output to ground to
+take that charge back, and the output then climbed back at If/Cf, about 0.6 V/us at code 31, so the
+output at code 31 was the last signal to settle. Fix: a 1/0.13 um transmission gate holds the
+input at vgs while the start-up bypass is closed, so the input is charged with the ramp and the
+charge of the output's rise on Cf goes through the gate. settle_us is 1.52, 1.85 and 1.30 us at
+tt, slow and fast, and 1.72, 1.36, 1.68 and 1.61 us at slow_cold_high, fast_hot_low, ss_bcs and
+ff_wcs (start-up bench, extracted core). The channel bench, enc, loop, shaper_loop, followers and
+baseline_shift figures at tt, slow and fast did not change. With four mismatch samples at
+slow_cold_high, settle_us is 1.73 to 2.07 us (2.22 to 2.70 us before), because a replica offset
+holds the input off its level until the gate opens; the row bias_startup has no mismatch samples.
+A weaker 0.3/1 um gate kept the samples within 1.77 us but left 1.99 us at slow, and a 1/0.5 um
+gate gave 2.05 us at slow, so neither was kept.
 
 ## Comparator and injection
 
@@ -385,6 +447,31 @@ degrees) leaves no room for a faster loop at a fixed dominant capacitor. A 40 uA
 with half the servo capacitor gave 4.5 mV at slow but 46 degrees at code 31 at fast, and a third of
 the capacitor gave 34 degrees. Neither was kept, and this stays open. A servo pole that is switched
 with the code, or a longer settle wait at the trial code, would act on the cause.
+
+**Trial baselines, attempt: the replica loop's capacitor switched with the code.** The replica
+loop's crossover follows the gm of Mr, 0.43 MHz at code 0 and 9.6 MHz at code 31 at fast
+(followers bench). The 26 um square capacitor on rdrain was split into a fixed 12.7 um square and
+five parts that join rdrain above codes 4, 8, 12, 16 and 24 through 2/0.13 um NMOS switches
+decoded from code4 to code2, a part switched out being held at vgs. They add up to the former
+capacitor at code 31. The replica loop kept 62.2 degrees at fast and 75.6 at slow. trial_baseline
+read 0.86, 1.45 and 1.32 mV at tt, slow and fast, and 3.47, 1.90, 1.82 and 0.69 mV at the four
+crossings; tau_f, cal_step_ratio and the start-up did not change. But at the calibrated code the
+wider loop passes more of the replica's noise onto the gate line, and the ENC at fast rose from
+347.4 to 361.8 e-. Not kept.
+
+**Trial baselines, attempt: the loop capacitor whole again once the comparator sleeps.** Every
+part was switched in while cmp_rst and cmp_clk are both high, which happens only after
+calibration, so the noise stays as built (347.2 e- at fast). trial_baseline read 0.71, 0.95 and
+1.37 mV. But the parts held at vgs rejoin rdrain off its level at done, and the gate line's step
+moved the output by 12 mV at fast and took 0.5 us to settle, while the first test charge comes
+0.55 us after done. tau_f read 80.2, 116.4 and 60.5 ns and cal_step_ratio 0.869 at slow. Not kept.
+
+**Trial baselines, attempt: the switched-out parts left floating.** A floating part keeps rdrain's
+level at code 31, which every trial's recovery restores. trial_baseline read 1.69 mV at slow and
+0.93 mV at fast, but the step at done reversed its sign (-12 mV at fast), tau_f read 94.6 and
+82.2 ns at slow and fast, and cal_step_ratio 0.894 and 0.891. Not kept. A switched-out part held
+by a buffer of rdrain would remove the step at done and keep the baselines of the second attempt;
+it has not been built. The row stays open at 1.46, 1.50 and 2.51 mV.
 
 ## Preamplifier core layout
 
