@@ -6,9 +6,9 @@ fast devices with the high supply, the hot end and bcs passives. The specificati
 allow the crossings below, and each block's shortest bench was run once at each of them with
 ``make crossings`` (``bench/crossings.toml``, which adds these corners to the channel
 configuration). The preamplifier core is simulated as extracted from its layout and the other
-blocks from their schematics. The figures are from the run of that target, with no mismatch
-samples, and the channel and start-up benches were run again at every crossing once the input
-precharge had been added to the preamplifier bias. These runs are outside CI.
+blocks from their schematics. The figures are from one run of that target on the design with the
+input precharge and the shortened shaper tail filter, with no mismatch samples. These runs are
+outside CI.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -60,7 +60,7 @@ precharge had been added to the preamplifier bias. These runs are outside CI.
      - 103.6
      - 69.8
    * - peaking (20 to 30 ns)
-     - 26.4
+     - 26.3
      - 22.2
      - 21.1
      - 26.8
@@ -98,7 +98,7 @@ precharge had been added to the preamplifier bias. These runs are outside CI.
      - 0.15
      - 0.38
      - 0.19
-     - 0.25
+     - 0.27
 
 .. list-table:: Block benches
    :header-rows: 1
@@ -131,14 +131,14 @@ precharge had been added to the preamplifier bias. These runs are outside CI.
      - 72.6
    * - bias start-up (at most 2 us)
      - 1.72
-     - 1.36
-     - 1.68
+     - 1.32
+     - 1.69
      - 1.61
    * - baseline shift over the codes (at most 2 mV)
      - 0.28
      - 0.93
      - 0.28
-     - 0.37
+     - 0.36
    * - comparator threshold (13 to 17 mV)
      - 15.2
      - 15.3
@@ -150,8 +150,9 @@ precharge had been added to the preamplifier bias. These runs are outside CI.
      - 4.7
      - 2.9
 
-Every block works at every crossing, and the channel calibrates at each. Two rows miss at some
-crossings and stand in ``signoff/pending``: the trial baselines miss at three crossings for the
+Every block works at every crossing, and the channel calibrates at each. The power row bounds
+only the typical corner, so the 2.25 and 2.58 mW at the fast-device crossings are recorded, not
+judged. Two rows miss at some crossings and stand in ``signoff/pending``: the trial baselines miss at three crossings for the
 cause given under the row trial_baseline, and the calibration step ratio misses at all four for
 the cause given under calibration_step_ratio, as it does at the sign-off corners.
 
