@@ -34,22 +34,24 @@ tables:
 sizing:
 	$(PYTHON) model/input_sizing.py
 
-# outside CI: the runs behind the datasheet's curves, each point its own calibrated run
+# outside CI: the runs behind the datasheet's curves, each point its own calibrated run. signoff
+# sim exits non-zero on any missed row, and the pending rows miss here too, so the runs go on;
+# doc/plots.py fails on a run that left no data
 CURVE_DETECTORS := 0,1e-12,2e-12,3e-12,4e-12,5e-12
 CURVE_CHARGES := 1e-15,2e-15,5e-15,6e-15,7e-15,8e-15,10e-15,15e-15,20e-15,30e-15,40e-15,50e-15
 curves: curves-channel curves-detector curves-charge curves-loop
 
 curves-channel: rtl layout
-	signoff sim $(CONFIG) channel --corner tt,slow,fast --samples 0 -j 3 --out build/curves/channel
+	-signoff sim $(CONFIG) channel --corner tt,slow,fast --samples 0 -j 3 --out build/curves/channel
 
 curves-detector: rtl layout
-	signoff sim bench/curves.toml detector_sweep --corner tt,slow,fast --samples 0 --at cdet=$(CURVE_DETECTORS) -j 3 --out build/curves/detector
+	-signoff sim bench/curves.toml detector_sweep --corner tt,slow,fast --samples 0 --at cdet=$(CURVE_DETECTORS) -j 3 --out build/curves/detector
 
 curves-charge: rtl layout
-	signoff sim bench/curves.toml charge_sweep --corner tt --samples 0 --at charge=$(CURVE_CHARGES) -j 3 --out build/curves/charge
+	-signoff sim bench/curves.toml charge_sweep --corner tt --samples 0 --at charge=$(CURVE_CHARGES) -j 3 --out build/curves/charge
 
 curves-loop: rtl layout
-	signoff sim $(CONFIG) loop --corner tt --samples 0 -j 3 --out build/curves/loop
+	-signoff sim $(CONFIG) loop --corner tt --samples 0 -j 3 --out build/curves/loop
 
 # needs doc/requirements.txt and the runs of make curves and make model-curves
 plots: layout-plot

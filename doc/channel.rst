@@ -183,8 +183,8 @@ ibias.
 
 The first stage's swing sets the linear range. At tt and 2 pF the peak stays within 1 % of the
 line through the small charges up to 7 fC and is 3 % low at 10 fC; above about 15 fC the first
-stage's pair leaves saturation and the peak flattens near 179 mV (``make curves``, charge sweep).
-After 50 fC the output is back within 1 % of the 10 fC peak in 418 ns.
+stage's pair leaves saturation and the peak flattens near 180 mV (``make curves``, charge sweep).
+After 50 fC the output is back within 1 % of the 10 fC peak in 415 ns.
 
 Bias
 ----

@@ -330,27 +330,27 @@ Every curve is drawn by ``doc/plots.py`` (``make plots``) from the runs of ``mak
 
 .. figure:: pulse_corners.png
 
-   The shaped 10 fC pulse at 2 pF after calibration at tt, slow and fast: peaking 23.0, 29.4 and
-   20.9 ns, peaks of 114.6, 105.9 and 75.5 mV.
+   The shaped 10 fC pulse at 2 pF after calibration at tt, slow and fast: peaking 23.0, 28.9 and
+   20.8 ns, peaks of 114.9, 107.3 and 75.1 mV.
 
 .. figure:: enc_detector.png
 
    ENC against detector capacitance from the noise model at the code calibrated with 2 pF (lines),
-   and the transistors' .noise estimate at 2 pF (circles). The model gives 287, 268 and 330 e- at
-   2 pF at tt, slow and fast, and 431, 397 and 467 e- at 5 pF.
+   and the transistors' .noise estimate at 2 pF (circles, 297, 275 and 360 e-). The model gives
+   287, 268 and 339 e- at 2 pF at tt, slow and fast, and 431, 397 and 474 e- at 5 pF.
 
 .. figure:: detector_sweep.png
 
    Peaking time and charge gain against detector capacitance, calibrated at each capacitance. At
-   the slow corner the peaking time passes 30 ns from 3 pF on (30.6, 31.9 and 33.0 ns at 3, 4 and
+   the slow corner the peaking time passes 30 ns from 3 pF on (30.1, 31.4 and 32.5 ns at 3, 4 and
    5 pF); the specification bounds it at 2 pF.
 
 .. figure:: charge_sweep.png
 
    Peak of the shaped pulse against input charge from 1 to 50 fC at 2 pF, tt. The output stays
    within 1 % of the line through the small charges up to 7 fC, and is 3 % low at 10 fC. Above about
-   15 fC the shaper's first stage leaves its swing and the peak flattens near 179 mV. After 50 fC
-   the output is back within 1 % of the 10 fC peak 418 ns after the charge.
+   15 fC the shaper's first stage leaves its swing and the peak flattens near 180 mV. After 50 fC
+   the output is back within 1 % of the 10 fC peak 415 ns after the charge.
 
 .. figure:: channel_tt.png
 

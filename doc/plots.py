@@ -256,7 +256,7 @@ def model_curves(folder):
     axes.set_ylabel("ENC (e- rms, .noise estimate)")
     axes.set_ylim(0, 550)
     axes.legend(fontsize=7, ncol=2, loc="lower right")
-    axes.set_title("ENC against detector capacitance, model and transistors (extracted core)")
+    axes.set_title("ENC against detector capacitance (extracted core)")
     save(figure, "enc_detector.png")
 
     figure, axes = plt.subplots(figsize=(6.4, 3.8), dpi=80)

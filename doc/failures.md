@@ -184,7 +184,7 @@ reads 296.9, 275.4 and 360.0 e- (347.4 e- at fast before), within the 500 e- row
 would keep the old filtering; it has not been built.
 
 **Linear only to 7 fC.** The charge sweep of `make curves` (tt, 2 pF) stays within 1 % of the line
-through the small charges up to 7 fC, is 3 % low at 10 fC and flattens near 179 mV above about
+through the small charges up to 7 fC, is 3 % low at 10 fC and flattens near 180 mV above about
 15 fC. A 30 fC point with the shaper's inner nodes saved showed out1 falling from 0.515 V to
 0.172 V, 18 mV above amp1's tail, so amp1's pair leaves saturation, pz rises by 71 mV and the
 follower amp2 bottoms out as well. The first stage gives out1 about 0.2 V of swing for 10 fC, so
