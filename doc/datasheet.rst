@@ -387,7 +387,8 @@ kit's density rules, which judge a whole chip's fill, are not applied to the blo
 Open items
 ----------
 
-The following stand in ``signoff/pending``, and CI prints them.
+The following stand in ``signoff/pending``, and CI prints them. Each has its recorded attempts in
+doc/failures.md.
 
 .. list-table::
    :header-rows: 1
@@ -396,17 +397,12 @@ The following stand in ``signoff/pending``, and CI prints them.
    * - Item
      - State
    * - calibration step ratio
-     - 0.895 to 0.905 against at least 0.95
+     - 0.895, 0.899 and 0.905 against at least 0.95; Mf's weak-inversion current grows during the
+       rise of a large step
    * - trial baseline
-     - 2.51 mV at fast against at most 2 mV
-   * - return at the ff_wcs crossing
-     - 1.54 % against 1 %
-   * - start-up at the slow_cold_high crossing
-     - 2.37 us against 2 us
-   * - trial baselines at three crossings
-     - 2.8 to 4.9 mV against 2 mV
-   * - separate-wait run
-     - the calibration with each wait doubled alone has not been run
+     - 2.51 mV at fast against at most 2 mV; the replica servo is slow at low codes
+   * - the same two rows at the crossings
+     - step ratio 0.86 to 0.94, trial baselines 2.8 to 5.0 mV at three crossings
 
 The channel is linear to 7 fC only (see the charge curve). No row of the specification bounds the
 linear range, and it is not on the pending list.
