@@ -306,16 +306,16 @@ at 9.8 us.
      - Sample tau_f (ns)
    * - tt
      - 9, 85.4 ns
-     - 8 to 12
-     - 77 to 90
+     - 8 to 11
+     - 74 to 86
    * - slow
      - 17, 91.1 ns
-     - 12 to 24
+     - 12 to 22
      - 68 to 101
    * - fast
      - 6, 74.6 ns
      - 5 to 7
-     - 69 to 87
+     - 64 to 82
 
 .. list-table:: Controller parameters
    :header-rows: 1
@@ -535,7 +535,7 @@ W is the core's current gain times the shaper's transimpedance, and its peak is 
 response convolved with the shaper's. The transistor figure is the enc bench's .noise at the same
 code, and enc_error_pct is the magnitude of the difference over the transistor figure.
 
-.. list-table:: Model terms, ``signoff sim signoff/channel.toml model`` at three corners (extracted core, other blocks schematic; ENC is a .noise estimate)
+.. list-table:: Model terms, model bench in ``signoff run signoff/channel.toml`` (extracted core, other blocks schematic; ENC is a .noise estimate)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -568,9 +568,9 @@ code, and enc_error_pct is the magnitude of the difference over the transistor f
      - 8, 15, 11
      - 13, 19, 15
    * - shaper, and its vgs, vcm and bias pins
-     - 104; 9, 65, 37
+     - 104; 9, 65, 36
      - 99; 6, 61, 37
-     - 155; 10, 45, 83
+     - 160; 10, 45, 104
    * - F\ :sub:`v`, F\ :sub:`i`, t\ :sub:`p` (ns)
      - 1.123, 0.490, 23.1
      - 1.122, 0.484, 28.6
@@ -578,15 +578,15 @@ code, and enc_error_pct is the magnitude of the difference over the transistor f
    * - model ENC
      - 287.0
      - 268.4
-     - 330.2
+     - 338.7
    * - transistor ENC
-     - 296.6
-     - 275.3
-     - 347.4
+     - 297.0
+     - 275.5
+     - 360.0
    * - enc_error_pct
-     - 3.2
-     - 2.5
-     - 4.9
+     - 3.4
+     - 2.6
+     - 5.9
 
 The model is low at every corner. The transistor run has no correlation between the kit model's
 noise generators, while the model adds the correlation term; the bias lines are summed in
@@ -599,7 +599,7 @@ output from Q\ :sub:`cal`/C\ :sub:`f` below the threshold one clock period later
 :sub:`lsb`, Mf's specific current and slope factor, and the threshold come from the benches
 above. tau_f is C\ :sub:`f` over Mf's small-signal gm.
 
-.. list-table:: Calibration model against the calibration run, same runs
+.. list-table:: Calibration model against the calibration run, same run
    :header-rows: 1
    :widths: 40 20 20 20
 

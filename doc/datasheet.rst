@@ -136,23 +136,23 @@ the spread over 10 fixed-seed samples at each corner unless stated.
    * - peaking time at 2 pF (ns)
      - 20 to 30
      - 23.0
-     - 29.4
-     - 20.9
+     - 28.9
+     - 20.8
      -
      - extracted core
    * - ENC at 2 pF, .noise estimate (e-)
      - at most 500 (stretch 350)
      - 297
      - 275
-     - 347
+     - 360
      -
      - extracted core
    * - baseline return 300 ns after 10 fC (%)
      - at most 1
-     - 0.16
-     - 0.12
-     - 0.68
-     - 0.05 to 0.74
+     - 0.13
+     - 0.13
+     - 0.40
+     - 0.05 to 0.45
      - extracted core
    * - calibration cycles
      - at most 64
@@ -163,22 +163,22 @@ the spread over 10 fixed-seed samples at each corner unless stated.
      - extracted core
    * - preamplifier loop phase margin, 0 to 5 pF (deg)
      - at least 55
-     - 92.1
-     - 93.3
-     - 90.4
+     - 92.2
+     - 93.4
+     - 90.5
      -
      - extracted core
    * - supply power after calibration (mW)
      - at most 2 at tt
      - 1.85
-     - 0.99
-     - 3.24
+     - 1.00
+     - 3.25
      -
      - extracted core
    * - charge gain at 10 fC (mV/fC)
      - 5 to 40
      - 11.5
-     - 10.6
+     - 10.7
      - 7.5
      -
      - extracted core
@@ -198,9 +198,9 @@ the spread over 10 fixed-seed samples at each corner unless stated.
      - extracted core
    * - noise model against the transistors on ENC (%)
      - at most 10 (goal 5)
-     - 3.2
-     - 2.5
-     - 4.9
+     - 3.4
+     - 2.6
+     - 5.9
      -
      - model against extracted core
    * - controller testbench failures, reset unknowns
@@ -225,8 +225,9 @@ the spread over 10 fixed-seed samples at each corner unless stated.
      -
      - routed block
 
-The fast power (3.24 mW) and slow power (0.99 mW) are from the curves' channel runs below; the
-specification bounds power at tt only.
+The slow power (1.00 mW) and fast power (3.25 mW) are from the channel runs behind the curves
+below; the specification bounds power at tt only. The ENC at fast misses the 350 e- stretch goal,
+which gates nothing, since the shaper's tail filter was shortened to settle the baseline.
 
 .. list-table:: Rows of the project
    :header-rows: 1
@@ -243,13 +244,13 @@ specification bounds power at tt only.
      - 9
      - 17
      - 6
-     - 8 to 12, 12 to 24, 5 to 7
+     - 8 to 11, 12 to 22, 5 to 7
    * - feedback time constant (ns)
      - 50 to 250
      - 85.4
      - 91.1
      - 74.6
-     - 77 to 90, 68 to 101, 69 to 87
+     - 74 to 86, 68 to 101, 64 to 82
    * - calibration step ratio
      - at least 0.95
      - 0.895

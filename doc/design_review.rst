@@ -52,7 +52,7 @@ First review
        gate filter; every device group is a line of the noise table.
      - enc bench prints one term for each device group (input, folding, feedback, shaper, other);
        model bench prints every term of the noise model beside them at each corner (row
-       model_agreement: 3.2, 2.5 and 4.9 % at tt, slow and fast)
+       model_agreement: 3.4, 2.6 and 5.9 % at tt, slow and fast)
    * - R5
      - A passive CR on the preamplifier output adds 136 e- of kT/C noise at 1 pF, and 5 pF to cure
        it costs charge collection.
@@ -258,8 +258,9 @@ specification, the locked rows and the reference manual only, by hand calculatio
        take its tail out of saturation at the fast corner, where the lift of out1 is only about
        90 mV.
      - costs margin
-     - None yet. At fast the channel bench holds gain, peaking and return (0.68 %); the ff_wcs
-       crossing misses the return (1.54 %), which stands in ``signoff/pending``.
+     - None needed so far. At fast the channel bench holds gain, peaking and return (0.40 %), and
+       the ff_wcs crossing returns within 0.39 % since the third amplifier's tail filter was
+       shortened (its 1.54 % there came from that filter, not from the follower).
      - channel bench at fast; the crossing runs
    * - D2
      - Each trial pushes eight times 20 fC through Cz into pz, and the extracted core has 16 fF
@@ -290,8 +291,12 @@ specification, the locked rows and the reference manual only, by hand calculatio
      - The doubled-wait run doubles both waits, so a slow term whose share of a trial stays the
        same is not seen.
      - costs margin
-     - Not run with the two waits varied apart; it stands in ``signoff/pending``.
-     - ``make doubled-wait``
+     - Run with each wait doubled alone: RECOVERY doubled leaves the code at 9, 16 and 6 (tt, slow,
+       fast), SETTLE doubled lowers it by one code at each corner, both doubled likewise; fail
+       stays low. The slow term is in the settling at the trial code, which the trial-baseline
+       row also shows.
+     - ``make doubled-wait`` (bench/doubled_wait.toml, outside CI), recorded in the reference
+       manual
    * - D6
      - The margin trial at result 31 would test code 32, which wraps to 0 in 5 bits.
      - minor
@@ -302,8 +307,9 @@ specification, the locked rows and the reference manual only, by hand calculatio
      - The replica servo's crossover follows gm of Mr, about 100:1 over the codes and corners, and
        at low codes the gate line settles slowly after the step from full scale.
      - costs margin
-     - None that fits: a faster servo breaks its phase margin at code 31 and fast. The low-code
-       trials start up to 7.7 mV off their baseline at slow; the row trial_baseline stands in
-       ``signoff/pending``.
+     - None that fits: a faster servo breaks its phase margin at code 31 and fast, and a loop
+       capacitor switched with the code met the row but raised the ENC at fast or stepped the
+       output at done (five attempts in the failure notes). The worst trial starts 2.51 mV off its
+       baseline at fast; the row trial_baseline stands in ``signoff/pending``.
      - followers bench (rows replica_loop_stability, follower_stability); channel bench
        trial_baseline_mv

@@ -42,19 +42,19 @@ figures and reasons.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| peaking_time | 20 to 30 ns | 23.0 | 29.4 | 20.9 | channel |
-| enc (.noise estimate) | at most 500 e- | 297 | 275 | 347 | enc |
-| enc_stretch (.noise estimate) | at most 350 e- | 297 | 275 | 347 | enc |
-| baseline_return | at most 1 % | 0.16 | 0.12 | 0.68 | channel |
-| baseline_return_mismatch, 10 samples a corner | at most 1 % | 0.13 to 0.21 | 0.05 to 0.16 | 0.62 to 0.74 | channel |
+| peaking_time | 20 to 30 ns | 23.0 | 28.9 | 20.8 | channel |
+| enc (.noise estimate) | at most 500 e- | 297 | 275 | 360 | enc |
+| enc_stretch (.noise estimate, gates nothing) | at most 350 e- | 297 | 275 | 360 (missed) | enc |
+| baseline_return | at most 1 % | 0.13 | 0.13 | 0.40 | channel |
+| baseline_return_mismatch, 10 samples a corner | at most 1 % | 0.11 to 0.19 | 0.05 to 0.15 | 0.38 to 0.45 | channel |
 | calibration_cycles | at most 64 | 63 | 63 | 63 | channel |
-| phase_margin, 0 to 5 pF | at least 55 deg | 92.1 | 93.3 | 90.4 | loop |
+| phase_margin, 0 to 5 pF | at least 55 deg | 92.2 | 93.4 | 90.5 | loop |
 | power | at most 2 mW at tt | 1.85 | | | channel |
-| function, function_typical | 5 to 40 mV/fC | 11.5 | 10.6 | 7.5 | channel |
+| function, function_typical | 5 to 40 mV/fC | 11.5 | 10.7 | 7.5 | channel |
 | shaper_stability | at least 55 deg | 106.9 | 111.0 | 103.4 | shaper_loop |
 | bias_startup | at most 2 us | 1.48 | 1.86 | 1.30 | startup |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic |
-| model_agreement | at most 10 % | 3.2 | 2.5 | 4.9 | model |
+| model_agreement | at most 10 % | 3.4 | 2.6 | 5.9 | model |
 | flow_setup_slack, flow_hold_slack (slow and fast, 5 % derate) | at least 0 ns | 8.43, 0.09 | | | flow |
 | flow_routing | 0 | 0 | | | flow |
 
@@ -87,7 +87,7 @@ The crossings of the specification's ranges are recorded in
 `doc/crossings.rst`.
 
 The noise model (`model/enc_model.py`, bench `model`) agrees with the transistors' ENC within
-3.2, 2.5 and 4.9 % at tt, slow and fast; its terms are listed in the reference manual. The model
+3.4, 2.6 and 5.9 % at tt, slow and fast; its terms are listed in the reference manual. The model
 bench takes every parameter from block benches at the same corner and code.
 
 ![Calibration and shaped pulse at tt](doc/channel_tt.png)

@@ -508,8 +508,9 @@ early, so F_v / t_p read 13 % high. The model missed the 10 % row at fast (11.9 
 the drawn core alone, its bias ports on sources and pz held at the shaper's level, gives the
 current into pz for a charge at the input and for a volt on each port. The weighting function is
 the core's current gain through the shaper, its peak the two charge responses convolved, and each
-bias line and each device on a gate port of its own is referred through that port. The model now
-reads 3.2, 2.5 and 4.9 % low.
+bias line and each device on a gate port of its own is referred through that port. The model then
+read 3.2, 2.5 and 4.9 % low at tt, slow and fast, and reads 3.4, 2.6 and 5.9 % low since the
+shaper's tail filter was shortened, which raised the ENC at fast.
 
 **The induced gate noise was counted twice.** The kit's transistor model carries the induced gate
 noise as its own generator, which reaches the drain in the device bench with the gate on a source.
