@@ -9,6 +9,7 @@ module cal_ctrl #(
   input  logic       clk,
   input  logic       rst_n,
   input  logic       cmp,
+  input  logic       settled,
   output logic [4:0] code,
   output logic       inj,
   output logic       cmp_rst,
@@ -31,6 +32,7 @@ module cal_ctrl #(
   logic [2:0] trial;
   logic [4:0] trial_code;
   logic [4:0] sar;
+  logic       unsettled;
 
   // sar holds every bit whose trial failed, so it is the largest failing code
   logic [4:0] next_sar;
@@ -52,6 +54,7 @@ module cal_ctrl #(
       trial      <= 3'd0;
       trial_code <= 5'd0;
       sar        <= 5'd0;
+      unsettled  <= 1'b0;
       code       <= FIRST_CODE;
       inj        <= 1'b0;
       cmp_clk    <= 1'b0;
@@ -75,6 +78,11 @@ module cal_ctrl #(
       if (phase == INJECT_PHASE)
         inj <= 1'b1;
 
+      // settled is judged only on the edge that raises inj in a decided trial, since the output
+      // leaves its baseline by design during every charge
+      if (phase == INJECT_PHASE && primed && !settled)
+        unsettled <= 1'b1;
+
       if (phase == CLOCK_PHASE && primed)
         cmp_clk <= 1'b1;
 
@@ -90,7 +98,8 @@ module cal_ctrl #(
           active <= 1'b0;
           done   <= 1'b1;
           code   <= cmp ? raised_code : final_result;
-          fail   <= sar == FULL_SCALE || sar == 5'd0 || (cmp && trial_code == FULL_SCALE);
+          fail   <= sar == FULL_SCALE || sar == 5'd0 || (cmp && trial_code == FULL_SCALE)
+                    || unsettled;
         end else begin
           cmp_clk    <= 1'b0;
           inj        <= 1'b0;

@@ -8,6 +8,7 @@ module reset_test;
   logic       run = 1'b0;
   logic       rst_n;
   logic       cmp;
+  logic       settled;
   logic [4:0] code;
   logic       inj, cmp_rst, cmp_clk, done, fail;
 
@@ -21,6 +22,9 @@ module reset_test;
   always @(posedge cmp_clk) lfsr <= {lfsr[6:0], lfsr[7] ^ lfsr[5] ^ lfsr[4] ^ lfsr[3]};
 
   assign cmp = lfsr[0];
+
+  // settled held high, so that a flag left out of reset stays unknown up to done
+  assign settled = 1'b1;
 
   // every output bit that is ever unknown while the test watches
   logic [9:0] unknown = '0;
@@ -42,6 +46,7 @@ module reset_test;
     dut.trial = 'x;
     dut.trial_code = 'x;
     dut.sar = 'x;
+    dut.unsettled = 'x;
     dut.code = 'x;
     dut.inj = 'x;
     dut.cmp_clk = 'x;

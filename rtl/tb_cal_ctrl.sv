@@ -7,6 +7,7 @@ module tb_cal_ctrl;
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       cmp;
+  logic       settled = 1'b1;
   logic [4:0] code;
   logic       inj, cmp_rst, cmp_clk, done, fail;
 
@@ -56,6 +57,20 @@ module tb_cal_ctrl;
     end
   endtask
 
+  // window detector model
+  // mode 0: settled, 1: unsettled at the first trial's sample, 2: unsettled at the margin trial's
+  // sample, 3: unsettled everywhere but at the six samples
+  int settled_mode = 0;
+
+  function automatic logic settled_at(input int edge_number);
+    case (settled_mode)
+      1: return edge_number != 11;
+      2: return edge_number != 61;
+      3: return edge_number >= 11 && edge_number <= 61 && (edge_number - 11) % 10 == 0;
+      default: return 1'b1;
+    endcase
+  endfunction
+
   // protocol monitor
   int   edges = 0;
   int   inj_edge = -1;
@@ -72,6 +87,9 @@ module tb_cal_ctrl;
   end
 
   always @(code) code_edge = edges;
+
+  // the level for the next rising edge is set half a period ahead
+  always @(negedge clk) settled = settled_at(edges + 1);
 
   always @(negedge cmp_rst) begin
     if (monitor) begin
@@ -187,6 +205,18 @@ module tb_cal_ctrl;
     calibrate(0, 1, 5'd1, 1'b1, "threshold 1");
     calibrate(3, 12, 5'd14, 1'b0, "margin trial fails");
     calibrate(3, 30, 5'd31, 1'b1, "margin trial fails at full scale");
+
+    // window detector: a missed baseline at a sample raises fail and nothing else
+    settled_mode = 1;
+    calibrate(0, 9, 5'd9, 1'b1, "unsettled at the first sample");
+    settled_mode = 2;
+    calibrate(0, 22, 5'd22, 1'b1, "unsettled at the margin sample");
+    settled_mode = 3;
+    calibrate(0, 16, 5'd16, 1'b0, "unsettled away from the samples");
+    calibrate(3, 12, 5'd14, 1'b0, "unsettled away from the samples, margin trial fails");
+    settled_mode = 1;
+    calibrate(1, 0, 5'd31, 1'b1, "unsettled at the first sample, cmp stuck high");
+    settled_mode = 0;
 
     // reset in mid-search
     model = 0;
