@@ -1,13 +1,13 @@
-.subckt cal_ctrl clk rst_n cmp code4 code3 code2 code1 code0 inj cmp_rst cmp_clk done fail vdd vss
+.subckt cal_ctrl clk rst_n cmp settled code4 code3 code2 code1 code0 inj cmp_rst cmp_clk done fail vdd vss
 
 * the image is built by iverilog into build/rtl, and signoff puts the project root for $ROOT
 .model cal_ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_ctrl.vvp"]
 
 * inputs at half the supply
 .model cal_ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-ain [clk rst_n cmp] [dclk drst_n dcmp] cal_ctrl_in
+ain [clk rst_n cmp settled] [dclk drst_n dcmp dsettled] cal_ctrl_in
 
-acore [dclk drst_n dcmp] [dcode4 dcode3 dcode2 dcode1 dcode0 dinj dcmp_rst dcmp_clk ddone dfail] cal_ctrl_rtl
+acore [dclk drst_n dcmp dsettled] [dcode4 dcode3 dcode2 dcode1 dcode0 dinj dcmp_rst dcmp_clk ddone dfail] cal_ctrl_rtl
 
 * outputs at the supply, then kit buffers
 .model cal_ctrl_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p
