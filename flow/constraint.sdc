@@ -7,10 +7,12 @@ set_clock_uncertainty -hold 0.1 [get_clocks clk]
 
 # cmp comes from the comparator latch, clocked one period before it is sampled and decided
 # within 10 ns; 20 ns leaves room for the controller's own clock-to-output delay
+# settled comes from the window detector on the preamplifier output and gets the same budget
 # rst_n is timed as a synchronous input, so that recovery and removal of its release are checked
-set_input_delay -max 20.0 -clock clk [get_ports {cmp rst_n}]
-set_input_delay -min 0.0 -clock clk [get_ports {cmp rst_n}]
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {cmp rst_n}]
+set input_ports [get_ports {cmp settled rst_n}]
+set_input_delay -max 20.0 -clock clk $input_ports
+set_input_delay -min 0.0 -clock clk $input_ports
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X $input_ports
 
 # every output must settle within 10 ns of its edge, so that the analog blocks see the trial's
 # steps at the edges they were timed for; cmp_rst is launched on the falling edge
