@@ -65,25 +65,26 @@ def static_front(code, detector, inject=1, compare_reset=1, compare_clock=1):
         raise MeasureError(f"code {code} is out of range")
     lines = ["Vdd vdd 0 {vdd}", "Vcal vcal_source 0 1.0", "Rcal vcal_source vcal 100"]
     controls = {f"code{bit}": (code >> bit) & 1 for bit in range(5)}
-    controls.update({"inj": inject, "cmp_rst": compare_reset, "cmp_clk": compare_clock})
+    controls.update({"inj": inject, "cmp_rst": compare_reset, "cmp_clk": compare_clock, "rst_n": 1})
     for name, level in controls.items():
         lines.append(f"V{name} {name}_level 0 {{{level}*vdd}}")
         lines.append(f"R{name} {name}_level {name} 1k")
     lines.extend(detector)
     lines.append("xfront in out sh_out vcal code4 code3 code2 code1 code0 inj cmp_rst cmp_clk cmp "
-                 "vdd 0 channel_front")
+                 "rst_n ctrl_rst_n settled vdd 0 channel_front")
     return lines
 
 
 OPERATING_POINT = ["print v(xfront.vref) v(xfront.vcm) v(out) v(code4) v(code3) v(code2) v(code1) v(code0)"
-                   " > operating_point.txt"]
+                   " v(xfront.xpre.settle) > operating_point.txt"]
 
 
 def check_operating_point(folder, code, supply):
     """Refuse an operating point that is not the working state of the front end.
 
     ngspice falls back to a transient operating point when its DC iterations fail, and a
-    self-biased reference can then rest in its zero-current state.
+    self-biased reference can then rest in its zero-current state. The start-up bypass must be
+    open, or the noise of the filtered bias lines is not the channel's.
     """
     values = {}
     try:
@@ -101,6 +102,9 @@ def check_operating_point(folder, code, supply):
     if not (0.45 < vref < 0.75 and 0.3 < vcm < 0.5 and abs(out - vref) < 0.1):
         raise MeasureError(f"operating point is not the working state: vref {vref:.3f} V, "
                            f"vcm {vcm:.3f} V, out {out:.3f} V")
+    settle = values.get("v(xfront.xpre.settle)")
+    if settle is None or settle > 0.1 * supply:
+        raise MeasureError(f"the start-up bypass is closed at the operating point (settle {settle} V)")
     for bit in range(5):
         level = values.get(f"v(code{bit})")
         if level is None or abs(level - supply * ((code >> bit) & 1)) > 0.1 * supply:

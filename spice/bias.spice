@@ -7,7 +7,7 @@ xon ifb coden dac vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xoff vss code dac vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 .ends bias_steer
 
-.subckt bias code4 code3 code2 code1 code0 ipre ish ifb vref vcm vth vdd vss
+.subckt bias code4 code3 code2 code1 code0 ipre ish ifb vref vcm vth nb vdd vss
 
 * constant-gm core, 4 ua a branch
 xmn1 nb nb vss vss sg13_lv_nmos w=2u l=2u ng=1

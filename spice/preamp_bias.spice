@@ -1,6 +1,6 @@
 * preamplifier bias: mirrors, filters, replicas and the if mirror
 
-.subckt preamp_bias in ibias ifb vgs gate rdrain bpfilt vbcfilt vbpcfilt vbncfilt sinkgate ifsink vdd vss
+.subckt preamp_bias in ibias ifb vgs gate rdrain bpfilt vbcfilt vbpcfilt vbncfilt sinkgate ifsink bpf vbc settle settleb vdd vss
 
 * bias from ibias
 xmb ibias ibias vss vss sg13_lv_nmos w=20u l=1u ng=4
@@ -30,14 +30,8 @@ xcsink sinkgate vss cap_cmim w=40u l=40u
 * start-up bypass of the two mirror filters and the two cascode filters on the folding branch
 * the filters settle in microseconds at the slow corner, and the input level that follows them
 * drags tens of na through mf onto the 2 pf detector, so the output would drift for microseconds.
-* the switches short the resistors until the timer, an rppd and cap_cmim charged from the
-* supply, crosses the inverter threshold 1.2 us (fast) to 1.7 us (slow) after the ramp starts
-xrtimer vdd timer vss rppd w=0.5u l=480u b=2
-xctimer timer vss cap_cmim w=40u l=40u
-xtimp1 settle timer vdd vdd sg13_lv_pmos w=0.3u l=1u
-xtimn1 settle timer vss vss sg13_lv_nmos w=0.3u l=1u
-xtimp2 settleb settle vdd vdd sg13_lv_pmos w=0.3u l=4u
-xtimn2 settleb settle vss vss sg13_lv_nmos w=0.3u l=4u
+* the switches short the resistors while settle is high, which the power-on block holds until the
+* supply is up and no longer rising
 * the folding gate sits near mid-supply, where both switches are near threshold at the slow
 * corner. 1 um switches left bpfilt 6 mv off bpf at the opening, so these are wide and the pmos
 * has its own well on bpf, which removes its body effect

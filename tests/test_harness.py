@@ -28,8 +28,10 @@ def test_static_front_sets_each_code_bit():
         harness.static_front(32, [])
 
 
-def write_point(folder, vref=0.57, vcm=0.39, out=0.57, bits=(0, 1, 0, 1, 0)):
+def write_point(folder, vref=0.57, vcm=0.39, out=0.57, bits=(0, 1, 0, 1, 0), settle=0.001):
     lines = [f"v(xfront.vref) = {vref}", f"v(xfront.vcm) = {vcm}", f"v(out) = {out}"]
+    if settle is not None:
+        lines.append(f"v(xfront.xpre.settle) = {settle}")
     lines += [f"v(code{bit}) = {1.2 * level}" for bit, level in enumerate(bits)]
     (folder / "operating_point.txt").write_text("\n".join(lines) + "\n")
 
@@ -44,6 +46,9 @@ def test_operating_point_accepts_the_working_state(tmp_path):
     ({"vref": 0.05}, 10),
     ({}, 5),
     ({"bits": (0.5, 1, 0, 1, 0)}, 10),
+    ({"settle": 1.2}, 10),
+    ({"settle": 0.6}, 10),
+    ({"settle": None}, 10),
 ])
 def test_operating_point_refuses_another_state(tmp_path, kwargs, code):
     write_point(tmp_path, **kwargs)
