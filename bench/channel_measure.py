@@ -18,6 +18,7 @@ CLOCK_PERIOD = 100e-9
 TEST_CAPACITANCE = 100e-15
 CODE_RANGE = (4, 27)
 TAU_F_WINDOW = (50e-9, 250e-9)
+CYCLE_LIMIT = 64
 RETURN_DELAY = 300e-9
 RETURN_END = 1e-6
 BASELINE_WINDOW = 100e-9
@@ -43,6 +44,33 @@ def read_injection_capacitance(path):
     if value is None or not 1e-15 < value < 1e-12:
         raise MeasureError(f"{path}: no injection capacitance in it")
     return value
+
+
+def calibration_state(time, vectors, at, supply):
+    """done, fail and the code at one time."""
+    done = logic_level(time, vectors["v(done)"], at, supply)
+    fail = logic_level(time, vectors["v(fail)"], at, supply)
+    code = 0
+    for bit in CODE_BITS:
+        code = 2 * code + logic_level(time, vectors[bit], at, supply)
+    return done, fail, code
+
+
+def calibration_problems(done, fail, code, tau_f=None, cycles=None):
+    """What makes a calibration invalid, as phrases; tau_f and cycles are judged when given."""
+    problems = []
+    if not done:
+        problems.append("done is low")
+    if fail:
+        problems.append("fail is high")
+    if not CODE_RANGE[0] <= code <= CODE_RANGE[1]:
+        problems.append(f"code {code} is outside {CODE_RANGE[0]} to {CODE_RANGE[1]}")
+    if tau_f is not None and not TAU_F_WINDOW[0] <= tau_f <= TAU_F_WINDOW[1]:
+        problems.append(f"tau_f {tau_f * 1e9:.1f} ns is outside {TAU_F_WINDOW[0] * 1e9:.0f} "
+                        f"to {TAU_F_WINDOW[1] * 1e9:.0f} ns")
+    if cycles is not None and cycles > CYCLE_LIMIT:
+        problems.append(f"{cycles} clock cycles to done, more than {CYCLE_LIMIT}")
+    return problems
 
 
 def calibration_step(time, vectors, release, supply, capacitance):
@@ -89,26 +117,10 @@ def measure(time, vectors, injection_capacitance):
     if done_time + 2 * BASELINE_WINDOW > small_time:
         raise CalibrationError(f"done rose at {done_time * 1e6:.3f} us, too late for the test pulses")
 
-    settled = small_time - BASELINE_WINDOW / 2
-    done = logic_level(time, vectors["v(done)"], settled, supply)
-    fail = logic_level(time, vectors["v(fail)"], settled, supply)
-    code = 0
-    for bit in CODE_BITS:
-        code = 2 * code + logic_level(time, vectors[bit], settled, supply)
-
+    done, fail, code = calibration_state(time, vectors, small_time - BASELINE_WINDOW / 2, supply)
     tau_f = decay_time_constant(time, vectors["v(xch.out)"], small_time,
                                 small_time + 0.9 * (charges[1][0] - small_time), BASELINE_WINDOW)
-
-    problems = []
-    if not done:
-        problems.append("done is low")
-    if fail:
-        problems.append("fail is high")
-    if not CODE_RANGE[0] <= code <= CODE_RANGE[1]:
-        problems.append(f"code {code} is outside {CODE_RANGE[0]} to {CODE_RANGE[1]}")
-    if not TAU_F_WINDOW[0] <= tau_f <= TAU_F_WINDOW[1]:
-        problems.append(f"tau_f {tau_f * 1e9:.1f} ns is outside {TAU_F_WINDOW[0] * 1e9:.0f} "
-                        f"to {TAU_F_WINDOW[1] * 1e9:.0f} ns")
+    problems = calibration_problems(done, fail, code, tau_f=tau_f)
     if problems:
         raise CalibrationError("calibration failed: " + ", ".join(problems))
 
