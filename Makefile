@@ -5,7 +5,7 @@ BENCH ?= channel
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all channel rtl bench tables sizing plots unit signoff pending test clean crossings layout rules extract layout-plot doubled-wait flow model-curves curves curves-channel curves-detector curves-charge curves-loop
+.PHONY: all channel rtl bench tables sizing plots unit signoff pending test clean crossings layout rules extract layout-plot doubled-wait ramp-record flow model-curves curves curves-channel curves-detector curves-charge curves-loop
 
 all: channel
 
@@ -95,6 +95,10 @@ test: unit pending signoff
 # outside CI: calibration with the controller's waits as built, doubled apart and doubled together
 doubled-wait:
 	signoff sim bench/doubled_wait.toml doubled_wait --corner tt,slow,fast --samples 0 -j 2 --out build/doubled_wait
+
+# outside CI: the supply-ramp benches with 100 us ramps
+ramp-record: rtl layout
+	signoff sim bench/ramp_record.toml slow_ramp_calibration slow_ramp_early_reset --corner tt,slow,fast --samples 0 -j 2 --out build/ramp_record
 
 clean:
 	rm -rf build

@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
 import ramp_measure
+import ramp_record
 from measure import MeasureError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -233,3 +234,23 @@ def test_main_refuses_an_unknown_bench(tmp_path):
     assert ramp_measure.main(["x", "channel", str(tmp_path)]) == 1
     assert ramp_measure.main(["x"]) == 1
 
+
+# the record's longer ramp
+
+@pytest.mark.parametrize("bench", ["ramp_calibration", "early_reset"])
+def test_record_sets_the_ramp_of_each_deck(bench):
+    with open(os.path.join(os.path.dirname(__file__), "..", "bench", f"{bench}.spice")) as handle:
+        lines = handle.read().splitlines()
+    changed = ramp_record.with_ramp(lines, 100e-6)
+    assert [line for line in changed if line not in lines] == [".param ramp = 0.0001"]
+    assert len(changed) == len(lines)
+
+
+def test_record_refuses_a_deck_without_one_ramp_and_a_wild_ramp():
+    lines = [".param ramp = 10u", "Vsupply vsupply 0 pwl(0 0 {ramp} {vdd})"]
+    with pytest.raises(MeasureError, match="0 times"):
+        ramp_record.with_ramp(lines[1:], 100e-6)
+    with pytest.raises(MeasureError, match="2 times"):
+        ramp_record.with_ramp(lines + [".param ramp = 20u"], 100e-6)
+    with pytest.raises(MeasureError, match="outside"):
+        ramp_record.with_ramp(lines, 100)
