@@ -50,8 +50,12 @@ curves-detector: rtl layout
 curves-charge: rtl layout
 	-signoff sim bench/curves.toml charge_sweep --corner tt --samples 0 --at charge=$(CURVE_CHARGES) -j 3 --out build/curves/charge
 
+# the loop at the code that the typical channel run of curves-channel calibrated to
 curves-loop: rtl layout
-	-signoff sim $(CONFIG) loop --corner tt --samples 0 -j 3 --out build/curves/loop
+	code=$$(sed -n 's/^calibration_code,tt,\([0-9]*\).*/\1/p' build/curves/channel/spec/values.csv); \
+	test -n "$$code" || { echo "curves-loop: no code at tt in build/curves/channel, run make curves-channel" >&2; exit 1; }; \
+	signoff sim bench/curves.toml loop_calibrated --corner tt --samples 0 --at cdet=0,1e-12,2e-12,5e-12 \
+	  -D code=$$code -j 3 --out build/curves/loop || true
 
 # needs doc/requirements.txt and the runs of make curves and make model-curves
 plots: layout-plot

@@ -1,10 +1,12 @@
 """Phase margin of the preamplifier loop with its real loads, by double injection.
 
 The input device's gate leads (every finger, on an extracted core) are broken on a copy of the
-netlist. The front end is held at code 7 with the comparator in reset, and the detector
-capacitance comes from the row (cdet).
+netlist. The front end is held with the comparator in reset at the two ends of the calibrated
+code range, 4 and 27, and pm_deg is the worse margin; with --code it is held at that code alone.
+The detector capacitance comes from the row (cdet).
 """
 
+import argparse
 import math
 import os
 import sys
@@ -14,38 +16,56 @@ import harness
 import loopgain
 from measure import MeasureError
 
-CODE = 7
+CODES = (4, 27)
 BREAK = ("preamp_core", "in", "sg13_lv_nmos")
 PATH = "xfront.xpre.xcore"
 
 
-def main():
+def margin_at(env, broken, detector, code):
+    folder = os.path.join(env["SIGNOFF_DIR"], f"code_{code:02d}")
+    os.makedirs(folder, exist_ok=True)
+    load = [f"Cdet in 0 {detector:g}"] if detector > 0 else []
+    body = (harness.includes(env, broken) + harness.static_front(code, load)
+            + loopgain.control_lines(PATH, BREAK[1], "loop", port="in",
+                                     after_op=harness.OPERATING_POINT))
+    deck = harness.write_deck(folder, "loop", f"preamplifier loop gain at code {code}", body)
+    loopgain.run_ngspice(deck, folder)
+    harness.check_operating_point(folder, code, env["SIGNOFF_VDD"])
+    frequency, gain = loopgain.loop_gain_from_files(os.path.join(folder, "loop"))
+    margin, crossing = loopgain.worst_margin(frequency, gain)
+    return margin, crossing, gain[0]
+
+
+def main(argv):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--code", type=int)
+    arguments = parser.parse_args(argv[1:])
+    codes = CODES if arguments.code is None else (arguments.code,)
+    figures = {}
     try:
         env = harness.environment()
         detector = float(os.environ.get("SIGNOFF_CDET", "nan"))
         if not detector >= 0:
             raise MeasureError("SIGNOFF_CDET is missing or negative")
-        folder = env["SIGNOFF_DIR"]
         with open(env["SIGNOFF_NETLIST"]) as handle:
             netlist = loopgain.break_gates(handle.read(), *BREAK)
-        broken = os.path.join(folder, "cells_broken.spice")
+        broken = os.path.join(env["SIGNOFF_DIR"], "cells_broken.spice")
         with open(broken, "w") as handle:
             handle.write(netlist)
-        load = [f"Cdet in 0 {detector:g}"] if detector > 0 else []
-        body = (harness.includes(env, broken) + harness.static_front(CODE, load)
-                + loopgain.control_lines(PATH, BREAK[1], "loop", port="in",
-                                                 after_op=harness.OPERATING_POINT))
-        deck = harness.write_deck(folder, "loop", "preamplifier loop gain", body)
-        loopgain.run_ngspice(deck, folder)
-        harness.check_operating_point(folder, CODE, env["SIGNOFF_VDD"])
-        frequency, gain = loopgain.loop_gain_from_files(os.path.join(folder, "loop"))
-        margin, crossing = loopgain.worst_margin(frequency, gain)
+        worst = None
+        for code in codes:
+            margin, crossing, low = margin_at(env, broken, detector, code)
+            figures[f"pm_code{code}_deg"] = margin
+            if worst is None or margin < worst[0]:
+                worst = (margin, crossing, low)
     except MeasureError as error:
         return harness.fail(error)
-    harness.report({"pm_deg": margin, "crossing_mhz": crossing / 1e6,
-                    "low_loop_gain_db": 20 * math.log10(abs(gain[0]))})
+    margin, crossing, low = worst
+    figures.update({"pm_deg": margin, "crossing_mhz": crossing / 1e6,
+                    "low_loop_gain_db": 20 * math.log10(abs(low))})
+    harness.report(figures)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

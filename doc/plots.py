@@ -184,8 +184,13 @@ def calibration(path):
 
 def loop(folder):
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(6.4, 5.6), dpi=80, sharex=True)
+    codes = set()
     for detector, run in sweep(folder, "tt", "cdet"):
-        frequency, gain = loop_gain_from_files(os.path.join(run, "loop"))
+        held = sorted(glob.glob(os.path.join(run, "code_*")))
+        if len(held) != 1:
+            raise SystemExit(f"{run}: expected the loop at one code, found {len(held)}")
+        codes.add(int(os.path.basename(held[0])[5:]))
+        frequency, gain = loop_gain_from_files(os.path.join(held[0], "loop"))
         angle = np.degrees(np.unwrap(np.angle(gain)))
         angle -= 360 * np.round(angle[0] / 360)
         label = f"{detector * 1e12:g} pF"
@@ -194,7 +199,9 @@ def loop(folder):
     magnitude.axhline(0, color="grey", lw=0.5)
     magnitude.set_ylabel("loop gain (dB)")
     magnitude.legend(title="detector", fontsize=8)
-    magnitude.set_title(f"preamplifier loop gain, tt, code 7 ({SOURCE})")
+    if len(codes) != 1:
+        raise SystemExit(f"the loop runs were held at codes {sorted(codes)}")
+    magnitude.set_title(f"preamplifier loop gain, tt, calibrated code {codes.pop()} ({SOURCE})")
     phase.axhline(-180, color="grey", lw=0.5)
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
@@ -276,7 +283,7 @@ def main(folder, model_folder):
     detector_sweep(os.path.join(folder, "detector", "spec", "detector_sweep"))
     charge_sweep(os.path.join(folder, "charge", "spec", "charge_sweep"))
     calibration(os.path.join(channel, "tt", "channel.dat"))
-    loop(os.path.join(folder, "loop", "spec", "loop"))
+    loop(os.path.join(folder, "loop", "spec", "loop_calibrated"))
     power(channel)
     model_curves(os.path.join(model_folder, "spec", "model_curves"))
 
