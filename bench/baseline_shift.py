@@ -108,7 +108,7 @@ def main():
         codes = range(FIRST_CODE, LAST_CODE + 1)
         for code in codes:
             os.makedirs(os.path.join(folder, f"code_{code:02d}"), exist_ok=True)
-        control = [".control"]
+        control = [".control", *harness.OPERATING_POINT_SETUP]
         for code in codes:
             control += code_lines(code, env["SIGNOFF_VDD"], probe_list)
         control.append(".endc")

@@ -61,6 +61,7 @@ def noise_deck(env, folder, code):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        *harness.OPERATING_POINT_SETUP,
         "op",
         *harness.OPERATING_POINT,
         f"noise v(sh_out) vtest {NOISE_SWEEP} 1",

@@ -62,7 +62,8 @@ def main():
                 prefix = f"{name}_code{code}"
                 body = (harness.includes(env, broken) + harness.static_front(code, ["Cdet in 0 2p"])
                         + loopgain.control_lines(path, node, prefix, port=port,
-                                                 after_op=harness.OPERATING_POINT))
+                                                 after_op=harness.OPERATING_POINT,
+                                                 before_op=harness.OPERATING_POINT_SETUP))
                 deck = harness.write_deck(folder, prefix, f"{name} loop gain at code {code}", body)
                 loopgain.run_ngspice(deck, folder)
                 harness.check_operating_point(folder, code, env["SIGNOFF_VDD"])

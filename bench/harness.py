@@ -75,6 +75,12 @@ def static_front(code, detector, inject=1, compare_reset=1, compare_clock=1):
     return lines
 
 
+# the power-on block's latches leave the front end's dc equations without a start that ngspice's
+# gmin and source stepping find at the slow corner, so every static bench takes its operating
+# point from a transient on a 5 us supply ramp, which reaches the state that the channel reaches
+# in use; the filters are within about 1 mv of their dc values after 20 us
+OPERATING_POINT_SETUP = ["optran 0 0 0 10n 20u 5u"]
+
 OPERATING_POINT = ["print v(xfront.vref) v(xfront.vcm) v(out) v(code4) v(code3) v(code2) v(code1) v(code0)"
                    " v(xfront.xpre.settle) > operating_point.txt"]
 

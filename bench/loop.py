@@ -27,7 +27,8 @@ def margin_at(env, broken, detector, code):
     load = [f"Cdet in 0 {detector:g}"] if detector > 0 else []
     body = (harness.includes(env, broken) + harness.static_front(code, load)
             + loopgain.control_lines(PATH, BREAK[1], "loop", port="in",
-                                     after_op=harness.OPERATING_POINT))
+                                     after_op=harness.OPERATING_POINT,
+                                     before_op=harness.OPERATING_POINT_SETUP))
     deck = harness.write_deck(folder, "loop", f"preamplifier loop gain at code {code}", body)
     loopgain.run_ngspice(deck, folder)
     harness.check_operating_point(folder, code, env["SIGNOFF_VDD"])

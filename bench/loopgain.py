@@ -114,7 +114,8 @@ def break_gates(netlist, subckt, node, model):
     return text
 
 
-def control_lines(path, node, prefix, start=1e3, stop=20e9, points=40, port=None, after_op=()):
+def control_lines(path, node, prefix, start=1e3, stop=20e9, points=40, port=None, after_op=(),
+                  before_op=()):
     """ngspice control lines for the two injection runs.
 
     path is the hierarchical name of the broken subckt instance (for example xfront.xpre); the
@@ -127,6 +128,7 @@ def control_lines(path, node, prefix, start=1e3, stop=20e9, points=40, port=None
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        *before_op,
         "op",
         *after_op,
         sweep,

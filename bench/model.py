@@ -203,7 +203,8 @@ def detector(step=False, capacitance=DETECTOR):
 
 
 def operating_deck(env, folder, code, caps, comparator_inputs, capacitance):
-    control = [".control", "set wr_singlescale", "set wr_vecnames", "op", *harness.OPERATING_POINT]
+    control = [".control", "set wr_singlescale", "set wr_vecnames", *harness.OPERATING_POINT_SETUP, "op",
+               *harness.OPERATING_POINT]
     voltages = " ".join(f"v({node})" for node in sorted(set(NETS.values()) - {"0"}))
     control.append(f"print {voltages} v(xfront.vgs) v(xfront.vcm) v(xfront.vth) > model_nodes.txt")
     control += [

@@ -30,7 +30,8 @@ def main():
                 handle.write(loopgain.break_lead(netlist, "shaper", instance, node))
             body = (harness.includes(env, broken) + harness.static_front(CODE, ["Cdet in 0 2p"])
                     + loopgain.control_lines(PATH, node, f"amp{index}",
-                                                     after_op=harness.OPERATING_POINT))
+                                                     after_op=harness.OPERATING_POINT,
+                                                     before_op=harness.OPERATING_POINT_SETUP))
             deck = harness.write_deck(folder, f"amp{index}", f"shaper amplifier {index} loop gain", body)
             loopgain.run_ngspice(deck, folder)
             harness.check_operating_point(folder, CODE, env["SIGNOFF_VDD"])
