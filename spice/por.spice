@@ -87,27 +87,27 @@ xilow low levelok vdd vss por_inv
 xnup alive levelok down vdd vss por_nand2
 xiup down up vdd vss por_inv
 
-* filters within about 20 mv of their sources, on the side where each lags during a ramp
-* the bypass opens while the supply is up and every filter is near its source, and closes again
-* whenever a source runs away from its filter, so the filters follow a ramp of any speed
+* filters within about 70 mv of their sources, on the side where each lags during a ramp
+* a gross check: a filter left at ground by a bypass that ended too early fails it, while the
+* few tens of mv that the end of a ramp leaves on the cascode filter, which move the baseline by
+* a fraction of a mv, pass
 xpbiasn pbias ibias vss vss sg13_lv_nmos w=1u l=1u
 xpbiasp pbias pbias vdd vdd sg13_lv_pmos w=2u l=1u
-xcsink sinkgate ibias sinkok pbias vdd vss por_cmpp winp=2u winn=4u
-xcfold bpf bpfilt foldok ibias vdd vss por_cmpn winp=4u winn=2u
-xccasc vbcfilt vbc cascok ibias vdd vss por_cmpn winp=4u winn=2u
+xcsink sinkgate ibias sinkok pbias vdd vss por_cmpp winp=1u winn=8u
+xcfold bpf bpfilt foldok ibias vdd vss por_cmpn winp=8u winn=1u
+xccasc vbcfilt vbc cascok ibias vdd vss por_cmpn winp=8u winn=1u
 xisink sinkok sinkb vdd vss por_inv_low
 xifold foldok foldb vdd vss por_inv
 xicasc cascok cascb vdd vss por_inv
 xfilt sinkb foldb cascb filtok vdd vss por_nor3
-xnopen up filtok openb vdd vss por_nand2
-xiopen openb open vdd vss por_inv
+xifilt filtok filtb vdd vss por_inv
 
-* bypass drive
+* bypass, open while the bias is present and the supply is up
 * the opening edges are starved to about 0.2 ua, so the switches let go over about 100 ns; a
 * sharp opening put enough charge on the input and the filters to hold the output off its level
 * for a further 0.3 us at the slow corner
-xsetp settle open vdd vdd sg13_lv_pmos w=0.3u l=1u
-xsetn settle open setstarve vss sg13_lv_nmos w=0.3u l=1u
+xsetp settle up vdd vdd sg13_lv_pmos w=0.3u l=1u
+xsetn settle up setstarve vss sg13_lv_nmos w=0.3u l=1u
 xsetstarve setstarve ibias vss vss sg13_lv_nmos w=0.4u l=1u
 xsetbp settleb settle setbstarve vdd sg13_lv_pmos w=0.3u l=1u
 xsetbstarve setbstarve pbias vdd vdd sg13_lv_pmos w=0.8u l=1u
@@ -130,9 +130,9 @@ xihigh high highb vdd vss por_inv
 xnwin highb notlow winb vdd vss por_nand2
 xiwin winb settled vdd vss por_inv
 
-* ready latch: set once the bypass is open and the supply no longer rises; cleared only when
-* the supply or the bias goes
-xset2 openb calmb set2 vdd vss por_nor2
+* ready latch: set once the bypass is open, the supply no longer rises and the filters have
+* reached their sources; cleared only when the supply or the bias goes
+xset2 down calmb filtb set2 vdd vss por_nor3
 xq2 down q2b q2 vdd vss por_nor2
 xq2b set2 q2 q2b vdd vss por_nor2
 
