@@ -43,8 +43,12 @@ Blocks
      - in vth vcm rst clk q vdd vss
      - AC-coupled input, amplifier with output offset storage, PMOS-input StrongARM latch, NOR
        SR latch, sleep state
+   * - por
+     - rst_n settle settleb ctrl_rst_n settled, and the bias and filter nodes it watches
+     - power-on and ready block: ends the start-up bypass, holds the controller in reset until
+       the channel is ready, and tells the controller whether the preamplifier output is settled
    * - cal_ctrl
-     - clk rst_n cmp ; code[4:0] inj cmp_rst cmp_clk done fail
+     - clk rst_n cmp settled ; code[4:0] inj cmp_rst cmp_clk done fail
      - successive-approximation search, SystemVerilog
 
 The top cell ``channel_front`` in ``spice/channel.spice`` joins the five analog blocks, and
@@ -72,7 +76,8 @@ Pins of the channel
      - 10 MHz calibration clock
    * - rst_n
      - input
-     - asynchronous reset, low while the supply and the bias settle (2 us)
+     - asynchronous reset of the calibration; may be tied high or rise with the supply, because
+       the power-on block holds the controller until the channel is ready
    * - vcal
      - input
      - 1.00 V; the calibration charge is Cinj times vcal
@@ -121,13 +126,12 @@ filter. The folding, sink and cascode gates have filters of their own; without t
 noise, multiplied by the mirror ratios, dominated the output noise. The folding and sink mirror
 filters (about 4.3 MOhm and 2.4 pF) and the two cascode filters of the folding branch (about
 11 MOhm and 1.35 pF on the input cascode) settle far too slowly for the first calibration trial,
-so transmission gates short their resistors after power-up. An rppd and cap_cmim timer on the
-supply opens them 1.2 us (fast), 1.4 us (typical) and 1.7 us (slow) after the start of the
-supply ramp. The folding gate sits near mid-supply, where both devices of a transmission gate
+so transmission gates short their resistors during power-up. The power-on block opens them once
+the supply is up and the bias is running (see Power-on and ready). The folding gate sits near mid-supply, where both devices of a transmission gate
 are close to threshold at the slow corner. Its switches are therefore 4 um wide, and its PMOS
 switch has a well of its own on the driven side, which removes the body effect.
 
-The same timer holds the input at vgs through a 1/0.13 um transmission gate, so the input is
+The same bypass holds the input at vgs through a 1/0.13 um transmission gate, so the input is
 charged with the supply ramp, and the charge that the output's rise puts onto Cf is taken by the
 gate instead of the If sink. Without it the input was charged only through Mf once the output had
 swung to the supply. With ss devices at 1.32 V and -20 C the output reached 1.24 V, Mf's larger
@@ -250,6 +254,86 @@ sit at vdd, so a pulse on out meets a capacitor to ground and reaches neither vc
 Over mismatch samples the threshold spreads by 0.43 mV (one sigma, 30 samples) at tt, 0.49 mV
 at slow and 0.61 mV at fast (10 samples each), against the 0.7 mV that keeps the 3 sigma
 threshold within 15 +/- 2.1 mV.
+
+Power-on and ready
+------------------
+
+The power-on block ``por`` decides start-up from conditions on the circuit, never from a time
+constant on the supply, so it serves a supply ramp of any length. It is built from sg13_lv devices
+biased by copies of the bias core's current, and has four outputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Signal
+     - Condition
+   * - up
+     - The bias core runs (a copy of its current beats a 50 um long sink) and a tap at 0.4 of
+       vdd, filtered over about 0.3 us, is above the core's nmos diode voltage. The supply is
+       then called up at about 0.86 V (fast) to 1.0 V (slow). A core at rest reads as no supply.
+   * - settle
+     - High, with the start-up bypass closed, until up. The switches are released over about
+       100 ns by edges starved to 0.2 uA.
+   * - ctrl_rst_n
+     - rst_n AND ready. ready is a latch, set once up holds, the supply has stopped rising and
+       the folding, sink and input-cascode filters are within about 70 mV of their sources, and
+       cleared only when the supply or the bias goes.
+   * - settled
+     - The preamplifier output lies within about 40 mV of vref.
+
+The supply slope is read as the current of a 1 pF cap_cmim from vdd into a diode, against
+about 50 nA, so a supply rising faster than about 50 mV/us holds ready low. The diode clears
+within about 0.7 us of the end of a ramp. The filter check is a gross one: a filter left near
+ground by a bypass that ended too early fails it, while the few tens of mV that the end of a ramp
+leaves on the input cascode's filter, which move the baseline by a fraction of a mV, pass.
+
+The controller samples settled on the clock edge that raises inj in each decided trial, when the
+output has recovered from the previous charge, and a single low sample raises fail at done. The
+comparator sees only the change of its input since its reset, so an output parked at a rail would
+otherwise pass every trial and give a valid-looking code. The check costs no clock cycle.
+
+Start-up therefore needs nothing from the user beyond a supply that reaches 1.08 V. rst_n may
+be tied high, driven from the supply, or released at any time; the calibration starts at the
+first rising clock edge after both rst_n and ready are high. The start-up benches give the
+following figures, each from one ``signoff sim`` run of its bench at that corner on this design
+(schematic blocks with the extracted preamplifier core).
+
+.. list-table:: Start-up on a 10 us supply ramp
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - controller released after the end of the ramp, both fronts (us, startup_ramp)
+     - 0.27
+     - 0.62
+     - 0.05
+   * - supply at the release (V, startup_ramp)
+     - 1.197
+     - 1.078
+     - 1.315
+   * - bias and output within their bands after the end of the ramp (us, startup_ramp)
+     - 0.27
+     - 0.62
+     - 0.06
+   * - first and second code, rst_n released 2 us after the ramp (ramp_calibration)
+     - 9, 9
+     - 17, 17
+     - 6, 6
+   * - first and second code, rst_n driven from the supply (early_reset)
+     - 9, 9
+     - 17, 17
+     - 6, 6
+   * - controller released, rst_n driven from the supply (us from the start of the ramp, early_reset)
+     - 10.27
+     - 10.63
+     - 10.06
+
+Every calibration in these runs took 63 cycles with fail low. The 100 us ramps of ``make
+ramp-record`` are given in their own table below.
 
 Calibration sequence
 --------------------
@@ -662,7 +746,9 @@ Benches
    * - loop
      - ``bench/loop.py``: loop gain of the preamplifier by double injection at the gate lead of
        the input device, on a copy of the netlist, with the shaper, comparator and injection
-       loads, at code 7 and the row's detector capacitance.
+       loads, at codes 4 and 27 (the ends of the valid code range) and the row's detector
+       capacitance. pm_deg is the smaller phase margin of the two codes. ``--code N`` runs one
+       code, which ``make curves`` uses to draw the Bode plot at the code calibrated at tt.
    * - shaper_loop
      - ``bench/shaper_loop.py``: the same for each shaper amplifier at its inverting input.
    * - startup
@@ -671,6 +757,23 @@ Benches
        at code 31. settle_us is the time until ipre, ifb at both codes, vref and vcm stay within
        1 % of their final values and the preamplifier output at code 31 within 2 mV. The output
        at code 0 slews at a few nA and is printed, not timed.
+   * - startup_ramp
+     - ``bench/startup_ramp.spice``: the two fronts of the startup bench on a 10 us ramp, each
+       with its own power-on block and controller reset. It prints when each front's ctrl_rst_n
+       rises and the supply then, and settle_after_ramp_us, the time from the end of the ramp
+       until the bias currents, vref and the output at code 31 are within the startup bench's
+       bands.
+   * - ramp_calibration
+     - ``bench/ramp_calibration.spice``: the channel on a 10 us ramp with rst_n released 2 us
+       after it, a calibration, a 1 fC charge, then a reset pulse and a second calibration on the
+       settled channel. ``bench/ramp_measure.py`` prints both codes, cycle counts and tau_f and
+       code_difference, and fails unless both calibrations are valid (done, fail low, code 4 to
+       27, tau_f 50 to 250 ns, at most 64 cycles).
+   * - early_reset
+     - ``bench/early_reset.spice``: as ramp_calibration, with rst_n driven from the ramping
+       supply itself. early_reset_error is 0 when the first calibration raises fail, and
+       otherwise its code difference from the second, which must be valid. ctrl_release_us and
+       release_supply_v give when the power-on block released the controller.
    * - comparator
      - ``bench/comparator.spice``: five trials timed as in the calibration (steps of -20, +20,
        +10, +20 and +10 mV on in, with vth - vcm = 15 mV), then asleep. It prints the wrong
@@ -705,6 +808,9 @@ Benches
      - ``bench/model_curves.py`` in ``bench/model_curves.toml``, outside CI: the model at
        detector capacitances of 0.1 to 5 pF at the code calibrated with 2 pF, and the code
        against comparator offsets of -2.1 to +2.1 mV.
+   * - slow_ramp_calibration, slow_ramp_early_reset
+     - ``bench/ramp_record.py`` in ``bench/ramp_record.toml``, outside CI (``make ramp-record``):
+       the two ramp benches with a 100 us ramp, at tt, slow and fast.
    * - doubled_wait
      - ``bench/doubled_wait.py`` in ``bench/doubled_wait.toml``, outside CI: four channel runs
        without test charges, with the controller's waits as built, with RECOVERY or SETTLE

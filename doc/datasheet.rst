@@ -50,7 +50,7 @@ Pins
      - 10 MHz calibration clock
    * - rst_n
      - input
-     - asynchronous reset, held low for 2 us after the supply is up
+     - asynchronous reset of the calibration; may be tied high or driven from the supply
    * - vcal
      - input
      - 1.00 V; the calibration charge is 20 fF times vcal
@@ -100,18 +100,35 @@ The corners of every run are tt (1.20 V, 27 C, typical passives), slow (ss devic
 -20 C, worst-case passives) and fast (ff devices, 1.32 V, 85 C, best-case passives). The crossings
 of these ranges are recorded in doc/crossings.rst.
 
+Start-up
+--------
+
+An on-chip power-on block holds the controller in reset until the supply is up, the bias runs,
+the supply no longer rises fast and the bias filters have reached their sources. The calibration
+starts at the first clock edge after both this ready condition and rst_n are high, so rst_n may be
+tied high, driven from the supply, or released at any time. The controller is held while the
+supply rises faster than about 50 mV/us, and on such a ramp ready follows within about 0.7 us of
+its end. On a slower ramp ready may come before the end, once the supply is above about 1.0 V
+(slow corner) and the filters have followed. Ramps of 1 us and 10 us are run at every corner in
+CI, and of 100 us in a record outside it (``make ramp-record``); the figures are in the reference
+manual.
+
+During each trial the controller also samples whether the preamplifier output lies within about
+40 mV of its reference level, and a trial that finds it elsewhere raises fail. A channel that did
+not come up therefore reports fail, never a valid-looking code.
+
 Calibration
 -----------
 
-rst_n is held low until the bias has settled (2 us after the supply ramp at the slow corner). After
-its release the controller runs a charge without a decision and then six trials of ten clock
+After reset release the controller runs a charge without a decision and then six trials of ten clock
 periods. A trial applies full scale for three periods, the trial code for five, releases the
 comparator's reset half a period before the 20 fC charge, and clocks the comparator one period
 after the charge. Five trials search the code from its top bit down; the sixth tests the result
 plus one and keeps the result or moves it up by two codes. done rises on the 63rd clock edge after
-reset release (6.3 us at 10 MHz), the code is applied, the injection plate stays on vss and the
-comparator sleeps. fail rises when every search trial failed, when none failed, or when the sixth
-trial fails at code 31. The sequence is given edge by edge in the reference manual.
+the release (6.3 us at 10 MHz), the code is applied, the injection plate stays on vss and the
+comparator sleeps. fail rises when every search trial failed, when none failed, when the sixth
+trial fails at code 31, or when the output was not settled at a trial. The sequence is given edge
+by edge in the reference manual.
 
 Characteristics
 ---------------

@@ -313,3 +313,81 @@ specification, the locked rows and the reference manual only, by hand calculatio
        baseline at fast; the row trial_baseline stands in ``signoff/pending``.
      - followers bench (rows replica_loop_stability, follower_stability); channel bench
        trial_baseline_mv
+
+Review of the start-up and range plans
+--------------------------------------
+
+The plans for start-up from any supply ramp with the shaper's linear range, and for drawing every
+block, were read against the landed channel, its netlists, benches and sign-off report. Runs of
+the channel bench with a 10 us supply ramp gave the first two cases below. The findings of the
+drawing plan (F2, F4) are entered when those blocks are drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - E1
+     - On a 10 us ramp with rst_n released 2 us after it, the supply-driven timer ended the
+       start-up bypass 3 us into the ramp at 0.36 V; the input cascode's filter and the sink gate
+       then charged for tens of microseconds, and the calibration ended with fail at code 1. With
+       rst_n released at 1 us the channel reported done, fail low and code 5 with its output at
+       the supply.
+     - blocks use
+     - The power-on block ``por`` on transistors ends the bypass when the supply is up and the bias
+       runs, and holds the controller's reset (ANDed with rst_n) until the supply no longer rises
+       fast and the filters are near their sources. No RC timed from the supply decides start-up.
+     - rows ramp_calibration and early_reset (10 us ramp, three corners), ramp_bias_startup and
+       ready_after_ramp (startup_ramp bench); ``make ramp-record`` with 100 us ramps
+   * - E2
+     - The shaped peak stays within 1 % of the small-charge line only to 7 fC at tt, and after
+       50 fC the output is back within 1 % of the 10 fC peak only after about 415 ns at tt (1.4 %
+       still at 500 ns at fast).
+     - costs range
+     - See the shaper's entries in the failure notes and the pending list for the state of the
+       redesign.
+     - rows linearity_20fc and overload_recovery (range bench, three corners)
+   * - E3
+     - trial_baseline and calibration_step_ratio stood pending; a calibration that starts from a
+       settled channel might move them.
+     - costs margin
+     - Read again at the three corners with the power-on block (channel bench, signoff sim at
+       tt, slow and fast): trial_baseline 1.46, 1.49 and 2.55 mV, calibration_step_ratio 0.894,
+       0.899 and 0.905, within 0.04 mV and 0.001 of the figures before. Both stay in the pending
+       list with their attempts; a settled start does not move them, because their cause lies in
+       the replica servo and in Mf's large-signal current, not in the start.
+     - channel bench, rows trial_baseline and calibration_step_ratio
+   * - E4
+     - The loop bench's Bode plot was drawn at code 7 while the channel calibrates to 9 at tt.
+     - minor
+     - The loop bench now runs codes 4 and 27, the ends of the valid range, and its row takes the
+       smaller margin; ``make curves`` draws the Bode plot at the code of its own tt calibration.
+     - loop bench (row phase_margin); ``make curves``
+   * - F1
+     - done rises on the 63rd of 64 cycles, so a readiness check before the search would cost
+       cycles, and the comparator, which sees only the change since its reset, reads an output
+       parked at a rail as settled.
+     - blocks use
+     - A window comparator in the power-on block checks the preamplifier output against vref on
+       transistors. The controller samples it on the edge that raises inj in each decided trial
+       and latches a low sample into fail at done; no cycle is added.
+     - ramp_calibration (cycles printed, at most 64), early_reset; the logic bench's unsettled
+       cases
+   * - F3
+     - The controller's bridges judge levels against half the nominal supply and the RTL runs at
+       any supply, so during a ramp trials read as passes whatever the comparator does.
+     - blocks use
+     - The power-on block holds ctrl_rst_n low until the channel is ready, whatever rst_n does.
+     - early_reset, rst_n driven from the ramping supply, three corners
+   * - F5
+     - A 10 us ramp failed loudly (fail high), and the silent wrong code appears only at slower
+       ramps, so a longer timer would pass a 10 us row and keep the fault.
+     - blocks use
+     - Start-up is a condition, not a time. Each ramp row compares two calibrations in one deck,
+       the 100 us ramps are recorded outside CI, and a planted fault (the slope detector's
+       capacitor drawn to ground instead of vdd) is aimed at the startup_ramp bench.
+     - the fault slope_capacitor_on_ground in signoff/channel.toml; ``make ramp-record``

@@ -8,7 +8,9 @@ current into the shaper. The feedback transistor, its replica and the copies all
 drains at the input's own DC level. At start-up a SystemVerilog controller injects 20 fC, lets a
 comparator with offset storage judge the preamplifier output one 10 MHz period later, and searches
 the 5-bit feedback-current DAC for the smallest current that passes, since that current carries
-the least parallel noise. The preamplifier's core is drawn.
+the least parallel noise. A power-on block on transistors holds the controller until the supply
+and the bias are up, so the channel calibrates after a supply ramp of any length, and a channel
+whose preamplifier has not settled reports fail. The preamplifier's core is drawn.
 
 ```
   detector      +----------------+ out  +------------+
@@ -80,9 +82,10 @@ The project's own rows, from the same run:
 All 30 mismatch samples calibrate. `signoff run signoff/preamp_core.toml` signs the drawn core off
 on its own: zero DRC errors in the kit's KLayout deck, an LVS match, zero violations of the
 project's own check of LU.b and the wide-metal spacing rules (`layout/rules.py`), and the planted
-layout fault caught. The channel's own run catches its three planted faults: the replica loop's
+layout fault caught. The channel's own run catches its four planted faults: the replica loop's
 capacitor left at its earlier size (replica_loop_stability), the servo's gain resistor drawn ten
-times short (baseline_shift) and the controller's fail flag left out of its reset (logic_reset).
+times short (baseline_shift), the controller's fail flag left out of its reset (logic_reset) and
+the power-on block's slope capacitor drawn to ground (ready_after_ramp).
 The crossings of the specification's ranges are recorded in
 `doc/crossings.rst`.
 
@@ -106,8 +109,8 @@ make test     # what CI runs: unit tests, then signoff run on every configuratio
 ```
 
 Other targets: `make bench BENCH=enc CORNER=fast` runs one bench at one corner, `make layout`
-writes the core's GDS and `make extract` matches it against its schematic, `make crossings` and
-`make doubled-wait` make the records outside CI, `make curves` and `make model-curves` make the
+writes the core's GDS and `make extract` matches it against its schematic, `make crossings`,
+`make doubled-wait` and `make ramp-record` make the records outside CI, `make curves` and `make model-curves` make the
 runs behind the datasheet's curves (about an hour on three cores), `make flow` routes the
 controller, `make tables` regenerates the gm/ID and delay tables, and `make sizing` prints the
 input-device choice.
@@ -134,7 +137,7 @@ tools are present.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a block (the preamplifier as a drawn core and a schematic bias leaf), the top cells in channel.spice, the controller's d_cosim wrapper |
+| spice/ | one subcircuit a block (the preamplifier as a drawn core, a schematic bias leaf and the power-on block), the top cells in channel.spice, the controller's d_cosim wrapper |
 | bench/ | ngspice decks and command benches, and the measurement code they share |
 | rtl/ | the controller, its self-checking testbench and its reset test |
 | model/ | the noise and calibration model, gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, the injection plate's delay table, their generators, and the input sizing script |

@@ -473,6 +473,71 @@ level at code 31, which every trial's recovery restores. trial_baseline read 1.6
 by a buffer of rdrain would remove the step at done and keep the baselines of the second attempt;
 it has not been built. The row stays open at 1.46, 1.50 and 2.51 mV.
 
+## Start-up
+
+**The channel did not come up from a 10 us supply ramp.** The start-up bypass was ended by an
+rppd and cap_cmim timer charged from the supply, which ran out 3 us into a 10 us ramp with vdd at
+0.36 V. The input cascode's filter and the sink gate then charged through their resistors for tens
+of microseconds, the input branch carried no current, the output sat at the supply, and the
+calibration ended with fail at code 1. With rst_n released during the ramp the controller, whose
+bridges judge levels against half the nominal supply, ended with done, fail low and code 5 on a
+dead channel. A longer timer would only move the failure to a slower ramp. Fix: the power-on block
+`por` on transistors, which opens the bypass and releases the controller on conditions of the
+supply, the bias and the filters, and the settled window latched into fail.
+
+**A level detector on vref called the supply up too early.** The first level detector compared a
+tap of vdd with vref, which is not valid below about 0.7 V and read the supply as up at 0.6 V on
+a fast ramp. Fix: the tap (0.4 of vdd) is compared with a copy of the bias core's current on its
+nmos diode, so a core at rest reads as no supply.
+
+**The late bias core tripped the level detector on a fast ramp.** On a 1 us ramp the bias core
+starts late, nb lags, and the unfiltered tap crossed it while the core was still coming up. Fix:
+the tap is filtered (about 0.3 us).
+
+**The slope detector held the controller too long.** The detector's diode needed more than the
+bias start-up time to clear after the end of the ramp, and the ready time then exceeded the row
+ramp_bias_startup. Fix: the ramp's capacitor against about 50 nA, and a diode that clears within
+about 0.7 us of the ramp's end.
+
+**A sharp bypass opening held the output off its level.** When the bypass switches were driven
+by plain inverters, their opening put enough charge on the input and the filters to hold the
+output off its level for a further 0.3 us at the slow corner. Fix: the opening edges are starved
+to about 0.2 uA, so the switches let go over about 100 ns.
+
+**ready glitched when the calibration began at code 0.** With the settled window inside the ready
+condition, the output's step at the first trial code cleared ready, and the controller was reset
+in the middle of the search. Fix: the window is no longer part of ready. It goes to the
+controller as `settled`, which is sampled only on the edge that raises inj in a decided trial and
+latched into fail.
+
+**The start-up bench's two fronts disturbed each other.** Both fronts of bench/startup.spice
+shared one net for their reset and control levels, and the bypass edges of one coupled into the
+other. Fix: each front has its own reset and control nets.
+
+**A fine filter check fought the bypass that it watched.** The first power-on block kept the
+bypass closed until every filter was within about 20 mV of its source, and closed it again when a
+source ran away. The input cascode's filter ends a ramp a few tens of mV off its source, so the
+check could hold the bypass, and the bypass drive then depended on the nodes that it switches.
+Fix: the bypass follows up alone, the filter check enters only the ready latch, and its window is
+widened to about 70 mV, a gross check that a filter left near ground still fails.
+
+**The operating point of the static benches did not converge at the slow corner.** With the
+power-on block in the front end, ngspice's gmin and source stepping failed at the slow corner, and
+so did its default transient operating point, which starts every source at its full value. Taking
+out either the ready latch or the filter comparators alone still left the dc iterations failing,
+and .nodeset on every node of the block did not help. Fix: every static bench (enc, loop,
+shaper_loop, followers, baseline_shift and the model's operating point) takes its operating point
+from a 20 us transient on a 5 us supply ramp (ngspice's optran), the way the channel comes up in
+use. At tt, where the dc iterations converge, the two operating points differ by 15 uV on the
+output and by less than 0.6 mV on the slow filter nodes.
+
+**Icarus crashed on the controller's testbench.** vvp stopped on a local bit initialised in its
+declaration inside an automatic function. Fix: the function assigns the bit in its body.
+
+**The reset testbench saw settled unknown.** The test that every flag comes out of reset known
+left settled floating, so the unsettled flag stayed unknown up to done. Fix: the testbench holds
+settled high.
+
 ## Preamplifier core layout
 
 **Two NW.b errors between the stacked PMOS rows.** Each PMOS row's NWell ended 0.05 um short of
