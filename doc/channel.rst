@@ -76,8 +76,9 @@ Pins of the channel
      - 10 MHz calibration clock
    * - rst_n
      - input
-     - asynchronous reset of the calibration; may be tied high or rise with the supply, because
-       the power-on block holds the controller until the channel is ready
+     - asynchronous reset of the calibration; may be tied high or rise with the supply on ramps
+       faster than 50 mV/us, because the power-on block then holds the controller until the
+       channel is ready; on slower ramps it is released once vdd is at least 1.08 V
    * - vcal
      - input
      - 1.00 V; the calibration charge is Cinj times vcal
@@ -293,9 +294,11 @@ output has recovered from the previous charge, and a single low sample raises fa
 comparator sees only the change of its input since its reset, so an output parked at a rail would
 otherwise pass every trial and give a valid-looking code. The check costs no clock cycle.
 
-Start-up therefore needs nothing from the user beyond a supply that reaches 1.08 V. rst_n may
-be tied high, driven from the supply, or released at any time; the calibration starts at the
-first rising clock edge after both rst_n and ready are high. The start-up benches give the
+The calibration starts at the first rising clock edge after both rst_n and ready are high. On a
+supply ramp faster than about 50 mV/us, start-up needs nothing from the user: rst_n may be tied
+high or driven from the supply. On a slower ramp the level detector alone releases the controller,
+and its threshold (0.86 to 1.0 V) lies below the supply range, so rst_n must then be released
+after vdd has reached 1.08 V (see the 100 us record below). The start-up benches give the
 following figures, each from one ``signoff sim`` run of its bench at that corner on this design
 (schematic blocks with the extracted preamplifier core).
 
@@ -332,8 +335,32 @@ following figures, each from one ``signoff sim`` run of its bench at that corner
      - 10.63
      - 10.06
 
-Every calibration in these runs took 63 cycles with fail low. The 100 us ramps of ``make
-ramp-record`` are given in their own table below.
+Every calibration in these runs took 63 cycles with fail low.
+
+.. list-table:: Start-up on a 100 us supply ramp, ``make ramp-record`` (outside CI)
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - first and second code, rst_n released 2 us after the ramp
+     - 9, 9
+     - 17, 17
+     - 6, 6
+   * - first and second code, rst_n driven from the supply
+     - 13, 9 (missed)
+     - ERSLOW
+     - ERFAST
+   * - supply at the controller's release, rst_n driven from the supply (V)
+     - 0.914
+     - VSLOW
+     - VFAST
+
+With rst_n driven from the supply, the first calibration at tt ran while the supply was still
+rising and kept a code four above the settled one with fail low. This is the fault that the
+early_reset row is meant to exclude; it is open, and stands in the pending list.
 
 Calibration sequence
 --------------------

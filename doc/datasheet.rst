@@ -50,7 +50,8 @@ Pins
      - 10 MHz calibration clock
    * - rst_n
      - input
-     - asynchronous reset of the calibration; may be tied high or driven from the supply
+     - asynchronous reset of the calibration; on supply ramps faster than 50 mV/us it may be tied
+       high or driven from the supply, otherwise it is released once vdd is at least 1.08 V
    * - vcal
      - input
      - 1.00 V; the calibration charge is 20 fF times vcal
@@ -105,13 +106,17 @@ Start-up
 
 An on-chip power-on block holds the controller in reset until the supply is up, the bias runs,
 the supply no longer rises fast and the bias filters have reached their sources. The calibration
-starts at the first clock edge after both this ready condition and rst_n are high, so rst_n may be
-tied high, driven from the supply, or released at any time. The controller is held while the
-supply rises faster than about 50 mV/us, and on such a ramp ready follows within about 0.7 us of
-its end. On a slower ramp ready may come before the end, once the supply is above about 1.0 V
-(slow corner) and the filters have followed. Ramps of 1 us and 10 us are run at every corner in
-CI, and of 100 us in a record outside it (``make ramp-record``); the figures are in the reference
-manual.
+starts at the first clock edge after both this ready condition and rst_n are high. The controller
+is held while the supply rises faster than about 50 mV/us, and on such a ramp ready follows
+within about 0.7 us of its end, so rst_n may be tied high or driven from the supply.
+
+On a slower ramp ready comes before the end of the ramp, once the supply is above 0.86 to 1.0 V
+(fast to slow), which is below the supply range. On a 100 us ramp at tt with rst_n driven from
+the supply, the calibration then ran at 0.91 V and upwards and kept code 13 where the settled
+channel calibrates to 9, with fail low. On such ramps rst_n must be released after vdd has
+reached 1.08 V; released 2 us after a 100 us ramp, the channel calibrates to the settled code at
+tt, slow and fast. Ramps of 1 us and 10 us are run at every corner in CI, and of 100 us in a
+record outside it (``make ramp-record``); the figures are in the reference manual.
 
 During each trial the controller also samples whether the preamplifier output lies within about
 40 mV of its reference level, and a trial that finds it elsewhere raises fail. A channel that did

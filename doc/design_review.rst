@@ -342,14 +342,17 @@ drawing plan (F2, F4) are entered when those blocks are drawn.
        runs, and holds the controller's reset (ANDed with rst_n) until the supply no longer rises
        fast and the filters are near their sources. No RC timed from the supply decides start-up.
      - rows ramp_calibration and early_reset (10 us ramp, three corners), ramp_bias_startup and
-       ready_after_ramp (startup_ramp bench); ``make ramp-record`` with 100 us ramps
+       ready_after_ramp (startup_ramp bench); ``make ramp-record`` with 100 us ramps, where
+       early_reset still misses at tt (code 13 against 9, controller released at 0.91 V) and
+       stands in the pending list
    * - E2
      - The shaped peak stays within 1 % of the small-charge line only to 7 fC at tt, and after
        50 fC the output is back within 1 % of the 10 fC peak only after about 415 ns at tt (1.4 %
        still at 500 ns at fast).
      - costs range
-     - See the shaper's entries in the failure notes and the pending list for the state of the
-       redesign.
+     - Not fixed yet. Three attempts on the shaper (failure notes, Shaper range) each missed a
+       row at one corner; the two rows stand in the pending list with the committed design's
+       figures.
      - rows linearity_20fc and overload_recovery (range bench, three corners)
    * - E3
      - trial_baseline and calibration_step_ratio stood pending; a calibration that starts from a
@@ -389,5 +392,9 @@ drawing plan (F2, F4) are entered when those blocks are drawn.
      - blocks use
      - Start-up is a condition, not a time. Each ramp row compares two calibrations in one deck,
        the 100 us ramps are recorded outside CI, and a planted fault (the slope detector's
-       capacitor drawn to ground instead of vdd) is aimed at the startup_ramp bench.
+       capacitor drawn to ground instead of vdd) is aimed at the startup_ramp bench, where it
+       moves the release 2.0, 0.2 and 3.1 us ahead of the end of the ramp at tt, slow and fast.
+       The 100 us record shows that the finding is not closed yet: on a ramp slower than the
+       slope detector's 50 mV/us the level detector alone releases the controller, below the
+       supply range.
      - the fault slope_capacitor_on_ground in signoff/channel.toml; ``make ramp-record``

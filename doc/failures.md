@@ -538,6 +538,51 @@ declaration inside an automatic function. Fix: the function assigns the bit in i
 left settled floating, so the unsettled flag stayed unknown up to done. Fix: the testbench holds
 settled high.
 
+**On a 100 us ramp the controller was released at 0.91 V and calibrated a wrong code.** In the
+ramp record at tt with rst_n driven from the supply, the supply rose at 12 mV/us, below the slope
+detector's 50 mV/us, so ready followed the level detector alone. It released the controller at
+76.2 us with the supply at 0.914 V, and the calibration, run while the supply rose on towards
+1.2 V, ended with done, fail low and code 13, where the second calibration on the settled channel
+gave 9. The level detector compares 0.4 of vdd with the bias core's nmos diode voltage, so its
+threshold (about 0.86 to 1.0 V over the corners) lies below the 1.08 V minimum supply, and the
+window on the preamplifier output passes because vref moves with the supply. The 10 us rows and
+the 100 us record with rst_n released after the ramp are not affected. Not fixed yet: the
+threshold must rise to just below 1.08 V at every corner, for example by a second tap compared
+with vref, which spreads far less than the diode voltage; until then rst_n must be released after
+the supply has reached its range. The record stands in the pending list.
+
+## Shaper range
+
+The attempts below were run with a short deck that holds the front end at the corner's calibrated
+code (9, 17 and 6) and applies 2, 10, 20 and 50 fC, schematic blocks with the extracted core. Each
+gives the gain error at 20 fC against 2 fC and the tail from 500 ns to 1.5 us after 50 fC over the
+10 fC peak, at tt, slow and fast. The design as committed reads 27.2 % and 0.44 % at tt and 40.6 %
+and 0.19 % at slow in that deck: the first stage's output, an integrator on the pole-zero current,
+runs out of swing above about 7 fC.
+
+**Twice the first stage's capacitor.** C1 doubled (17.5 um squares) with R1 halved, the same time
+constant with half the swing, and a shorter output stage (R4 twice, C4 half). Linearity 0.26,
+2.21 and 1.00 %, tail 0.60, 1.30 and 0.23 %, and the peaking at slow rose to 31.4 ns, above the
+30 ns limit. A wider first-stage pair (attempt with 40/1 um inputs) gave 0.69, 2.48 and 0.81 % and
+a tail of 1.37 % at slow. The ENC at tt rose from 296 to 305 e-. Not kept: slow misses both rows
+and the peaking limit.
+
+**Shaper amplifiers biased from a replica of their own operating point.** The first and second
+amplifiers take their tails from a reference that tracks vcm instead of the constant-gm current,
+and the lift current source of the first stage became an rppd. Linearity 0.26, 1.98 and 1.88 %,
+tail 0.61, 1.20 and 0.26 %, peaking 24.9, 29.0 and 21.8 ns. Not kept: the tail at slow is above
+1 %, and linearity at slow and fast lies within 0.12 % of its limit.
+
+**A faster second stage.** The same with a wider second-stage load (32 um) and a larger tail. The
+tail fell to 0.07, 0.08 and 0.11 %, but linearity at fast rose to 2.94 % and the peaking at fast
+fell to 18.3 ns, below the 20 ns limit. Not kept.
+
+The redesign continues from the second attempt, whose variants with a further 35 or 70 fF from
+the preamplifier output to pz reached 0.75 % and 0.03 % at slow (70 fF) and 2.18 % of
+linearity at fast (35 fF); the rows linearity_20fc and
+overload_recovery stand in the pending list until a design meets them at every corner together
+with every other row.
+
 ## Preamplifier core layout
 
 **Two NW.b errors between the stacked PMOS rows.** Each PMOS row's NWell ended 0.05 um short of
