@@ -801,6 +801,13 @@ Benches
        supply itself. early_reset_error is 0 when the first calibration raises fail, and
        otherwise its code difference from the second, which must be valid. ctrl_release_us and
        release_supply_v give when the power-on block released the controller.
+   * - range
+     - ``bench/range.spice``: the channel bench's start-up and calibration, then 2, 10, 20 and
+       50 fC 1.2 us apart through a 100 fF cap_cmim, each charge counted with that capacitor's
+       value at the corner. ``bench/range_measure.py`` prints the gain at each charge,
+       linearity_pct (the gain at 20 fC against the gain at 2 fC), overload_pct (the largest
+       deviation of sh_out from 500 ns to 1.5 us after the 50 fC charge, over the 10 fC peak) and
+       overload_recovery_ns, and prints nothing unless the calibration is valid.
    * - comparator
      - ``bench/comparator.spice``: five trials timed as in the calibration (steps of -20, +20,
        +10, +20 and +10 mV on in, with vth - vcm = 15 mV), then asleep. It prints the wrong
