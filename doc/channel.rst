@@ -351,15 +351,17 @@ Every calibration in these runs took 63 cycles with fail low.
      - 6, 6
    * - first and second code, rst_n driven from the supply
      - 13, 9 (missed)
-     - ERSLOW
-     - ERFAST
+     - 17, 17
+     - 13 with fail low and tau_f 36 ns (missed)
    * - supply at the controller's release, rst_n driven from the supply (V)
      - 0.914
-     - VSLOW
-     - VFAST
+     - 1.007
+     - 0.859
 
-With rst_n driven from the supply, the first calibration at tt ran while the supply was still
-rising and kept a code four above the settled one with fail low. This is the fault that the
+With rst_n driven from the supply, the first calibrations at tt and fast ran while the supply
+was still rising, below the supply range, and kept code 13 with fail low, where the settled
+channel calibrates to 9 and 6. At fast the record's measurement stopped at the invalid first
+calibration, so the fast code and release supply were read from its waveform. This is the fault that the
 early_reset row is meant to exclude; it is open, and stands in the pending list.
 
 Calibration sequence

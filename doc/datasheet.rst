@@ -112,8 +112,8 @@ within about 0.7 us of its end, so rst_n may be tied high or driven from the sup
 
 On a slower ramp ready comes before the end of the ramp, once the supply is above 0.86 to 1.0 V
 (fast to slow), which is below the supply range. On a 100 us ramp at tt with rst_n driven from
-the supply, the calibration then ran at 0.91 V and upwards and kept code 13 where the settled
-channel calibrates to 9, with fail low. On such ramps rst_n must be released after vdd has
+the supply, the calibration then ran from 0.91 V upwards and kept code 13 where the settled
+channel calibrates to 9, with fail low, and likewise at fast (code 13 against 6). On such ramps rst_n must be released after vdd has
 reached 1.08 V; released 2 us after a 100 us ramp, the channel calibrates to the settled code at
 tt, slow and fast. Ramps of 1 us and 10 us are run at every corner in CI, and of 100 us in a
 record outside it (``make ramp-record``); the figures are in the reference manual.

@@ -343,7 +343,8 @@ drawing plan (F2, F4) are entered when those blocks are drawn.
        fast and the filters are near their sources. No RC timed from the supply decides start-up.
      - rows ramp_calibration and early_reset (10 us ramp, three corners), ramp_bias_startup and
        ready_after_ramp (startup_ramp bench); ``make ramp-record`` with 100 us ramps, where
-       early_reset still misses at tt (code 13 against 9, controller released at 0.91 V) and
+       early_reset still misses at tt and fast (code 13 against 9 and 6, controller released at
+       0.91 and 0.86 V) and
        stands in the pending list
    * - E2
      - The shaped peak stays within 1 % of the small-charge line only to 7 fC at tt, and after

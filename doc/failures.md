@@ -543,7 +543,8 @@ ramp record at tt with rst_n driven from the supply, the supply rose at 12 mV/us
 detector's 50 mV/us, so ready followed the level detector alone. It released the controller at
 76.2 us with the supply at 0.914 V, and the calibration, run while the supply rose on towards
 1.2 V, ended with done, fail low and code 13, where the second calibration on the settled channel
-gave 9. The level detector compares 0.4 of vdd with the bias core's nmos diode voltage, so its
+gave 9. At fast the controller was released at 0.86 V and kept code 13 against 6, also with
+fail low. The level detector compares 0.4 of vdd with the bias core's nmos diode voltage, so its
 threshold (about 0.86 to 1.0 V over the corners) lies below the 1.08 V minimum supply, and the
 window on the preamplifier output passes because vref moves with the supply. The 10 us rows and
 the 100 us record with rst_n released after the ramp are not affected. Not fixed yet: the
