@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import (MeasureError, crossings, decay_time_constant, edges_between, first_rise,
-                     logic_level, mean_between, pulse, read_wrdata, steps, value_at)
+                     logic_level, mean_between, post, pulse, read_wrdata, steps, value_at)
 
 CLOCK_PERIOD = 100e-9
 TEST_CAPACITANCE = 100e-15
@@ -174,15 +174,7 @@ def measure_folder(folder):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figures = measure_folder(folder)
-    except MeasureError as error:
-        print(f"channel_measure: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post("channel_measure", measure_folder, argv)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,8 @@
 """Waveform measurements shared by the command benches and post scripts."""
 
 import math
+import os
+import sys
 
 import numpy as np
 
@@ -201,3 +203,16 @@ def linear_range(charges, peaks, fit_limit, tolerance):
         raise MeasureError("the smallest charge is off the fitted line")
     count = len(inside) if np.all(inside) else int(np.argmin(inside))
     return float(charges[count - 1]), charges, deviation
+
+
+def post(name, measure_folder, argv):
+    """Print the figures of the run folder (argv[1] or SIGNOFF_DIR) as 'name = value' lines."""
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = measure_folder(folder)
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    return 0

@@ -15,7 +15,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from channel_measure import (BASELINE_WINDOW, CODE_BITS, CalibrationError, calibration_problems,
                              calibration_state)
 from measure import (MeasureError, crossings, decay_time_constant, edges_between, first_rise,
-                     read_wrdata, steps, value_at)
+                     post, read_wrdata, steps, value_at)
 
 READ_DELAY = 150e-9
 SETTLED_SPAN = 1e-6
@@ -224,15 +224,8 @@ def main(argv):
     if len(argv) not in (2, 3) or argv[1] not in BENCHES:
         print(f"usage: ramp_measure.py {'|'.join(BENCHES)} [FOLDER]", file=sys.stderr)
         return 1
-    folder = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figures = measure_folder(argv[1], folder)
-    except MeasureError as error:
-        print(f"ramp_measure: {argv[1]}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    bench = argv[1]
+    return post(f"ramp_measure: {bench}", lambda folder: measure_folder(bench, folder), argv[1:])
 
 
 if __name__ == "__main__":

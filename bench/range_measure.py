@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from channel_measure import (BASELINE_WINDOW, CODE_BITS, CalibrationError, calibration_problems,
                              calibration_state)
-from measure import (MeasureError, decay_time_constant, edges_between, first_rise, pulse,
+from measure import (MeasureError, decay_time_constant, edges_between, first_rise, post, pulse,
                      read_wrdata, recovery_time, steps)
 
 CHARGES = [2e-15, 10e-15, 20e-15, 50e-15]
@@ -113,15 +113,7 @@ def measure_folder(folder):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figures = measure_folder(folder)
-    except MeasureError as error:
-        print(f"range_measure: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post("range_measure", measure_folder, argv)
 
 
 if __name__ == "__main__":

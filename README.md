@@ -78,8 +78,19 @@ The project's own rows, from the same run:
 | comparator_sleep_current | at most 200 nA | 3.2 | 1.5 | 44.9 | comparator |
 | vcal_coupling | at most 1 e-/mV | 0.0002 | 0.0001 | 0.0002 | enc |
 | logic_random_decisions | 0 | 0 | | | logic |
+| ramp_bias_startup, 10 us ramp | at most 2 us | 0.27 | 0.62 | 0.06 | startup_ramp |
+| ready_after_ramp, 10 us ramp | 0 to 2 us | 0.27 | 0.62 | 0.05 | startup_ramp |
+| ramp_calibration, 10 us ramp | at most 1 code | 0 | 0 | 0 | ramp_calibration |
+| early_reset, 10 us ramp | at most 1 code | 0 | 0 | 0 | early_reset |
+| linearity_20fc | at most 2 % | 27.3 | 40.9 | 18.4 | range (not met) |
+| overload_recovery | at most 1 % | 0.43 | 0.19 | 1.15 | range (not met) |
 
-All 30 mismatch samples calibrate. `signoff run signoff/preamp_core.toml` signs the drawn core off
+With 100 us supply ramps (`make ramp-record`, outside CI) the channel calibrates to its settled
+code at every corner when rst_n is released after the ramp, but with rst_n driven from the supply
+it is released below the supply range at tt and fast and keeps a wrong code with fail low; until
+the power-on block's level threshold is raised, rst_n must be released after vdd has reached
+1.08 V on ramps slower than 50 mV/us. The shaper's linear range is still that of the committed
+design, about 7 fC at tt. All 30 mismatch samples calibrate. `signoff run signoff/preamp_core.toml` signs the drawn core off
 on its own: zero DRC errors in the kit's KLayout deck, an LVS match, zero violations of the
 project's own check of LU.b and the wide-metal spacing rules (`layout/rules.py`), and the planted
 layout fault caught. The channel's own run catches its four planted faults: the replica loop's
