@@ -213,9 +213,9 @@ the spread over 10 fixed-seed samples at each corner unless stated.
      - schematic
    * - bias start-up from a 0 V ramp (us)
      - at most 2
-     - 1.48
-     - 1.86
-     - 1.30
+     - 1.57
+     - 1.95
+     - 1.39
      -
      - extracted core
    * - noise model against the transistors on ENC (%)

@@ -54,7 +54,7 @@ figures and reasons.
 | power | at most 2 mW at tt | 1.85 | | | channel |
 | function, function_typical | 5 to 40 mV/fC | 11.5 | 10.7 | 7.5 | channel |
 | shaper_stability | at least 55 deg | 106.9 | 111.0 | 103.4 | shaper_loop |
-| bias_startup | at most 2 us | 1.48 | 1.86 | 1.30 | startup |
+| bias_startup | at most 2 us | 1.57 | 1.95 | 1.39 | startup |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic |
 | model_agreement | at most 10 % | 3.4 | 2.6 | 5.9 | model |
 | flow_setup_slack, flow_hold_slack (slow and fast, 5 % derate) | at least 0 ns | 8.43, 0.09 | | | flow |
