@@ -192,9 +192,9 @@ the spread over 10 fixed-seed samples at each corner unless stated.
      - extracted core
    * - supply power after calibration (mW)
      - at most 2 at tt
-     - 1.85
+     - 1.87
      - 1.00
-     - 3.25
+     - 3.28
      -
      - extracted core
    * - charge gain at 10 fC (mV/fC)

@@ -51,7 +51,7 @@ figures and reasons.
 | baseline_return_mismatch, 10 samples a corner | at most 1 % | 0.11 to 0.19 | 0.05 to 0.15 | 0.38 to 0.45 | channel |
 | calibration_cycles | at most 64 | 63 | 63 | 63 | channel |
 | phase_margin, 0 to 5 pF | at least 55 deg | 92.2 | 93.4 | 90.5 | loop |
-| power | at most 2 mW at tt | 1.85 | | | channel |
+| power | at most 2 mW at tt | 1.87 | | | channel |
 | function, function_typical | 5 to 40 mV/fC | 11.5 | 10.7 | 7.5 | channel |
 | shaper_stability | at least 55 deg | 106.9 | 111.0 | 103.4 | shaper_loop |
 | bias_startup | at most 2 us | 1.57 | 1.95 | 1.39 | startup |
@@ -66,8 +66,8 @@ The project's own rows, from the same run:
 |---|---|---|---|---|---|
 | calibration_code | 4 to 27 | 9 | 17 | 6 | channel |
 | feedback_time_constant | 50 to 250 ns | 85.4 | 91.1 | 74.6 | channel |
-| calibration_step_ratio | at least 0.95 | 0.895 | 0.899 | 0.905 | channel (not met) |
-| trial_baseline | at most 2 mV | 1.46 | 1.50 | 2.51 | channel (not met) |
+| calibration_step_ratio | at least 0.95 | 0.894 | 0.899 | 0.905 | channel (not met) |
+| trial_baseline | at most 2 mV | 1.46 | 1.49 | 2.55 | channel (not met) |
 | vcm_excursion | at most 1 mV | 0.17 | 0.14 | 0.48 | channel |
 | baseline_shift | at most 2 mV | 0.54 | 0.25 | 0.38 | baseline_shift |
 | replica_loop_stability | at least 55 deg | 69.3 | 77.8 | 61.4 | followers |
