@@ -63,7 +63,7 @@ def main():
                 body = (harness.includes(env, broken) + harness.static_front(code, ["Cdet in 0 2p"])
                         + loopgain.control_lines(path, node, prefix, port=port,
                                                  after_op=harness.OPERATING_POINT,
-                                                 before_op=harness.OPERATING_POINT_SETUP))
+                                                 before_op=harness.OPERATING_POINT_SETUP_DC_FIRST))
                 deck = harness.write_deck(folder, prefix, f"{name} loop gain at code {code}", body)
                 loopgain.run_ngspice(deck, folder)
                 harness.check_operating_point(folder, code, env["SIGNOFF_VDD"])
