@@ -529,7 +529,9 @@ and .nodeset on every node of the block did not help. Fix: every static bench (e
 shaper_loop, followers, baseline_shift and the model's operating point) takes its operating point
 from a 20 us transient on a 5 us supply ramp (ngspice's optran), the way the channel comes up in
 use. At tt, where the dc iterations converge, the two operating points differ by 15 uV on the
-output and by less than 0.6 mV on the slow filter nodes.
+output and by less than 0.6 mV on the slow filter nodes. The followers bench's broken-loop
+deck at code 31 failed that transient at tt in the CI run, where its dc iterations converge, so
+the followers bench tries the dc iterations first and falls back to the ramp.
 
 **Icarus crashed on the controller's testbench.** vvp stopped on a local bit initialised in its
 declaration inside an automatic function. Fix: the function assigns the bit in its body.
