@@ -531,7 +531,9 @@ from a 20 us transient on a 5 us supply ramp (ngspice's optran), the way the cha
 use. At tt, where the dc iterations converge, the two operating points differ by 15 uV on the
 output and by less than 0.6 mV on the slow filter nodes. The followers bench's broken-loop
 deck at code 31 failed that transient at tt in the CI run, where its dc iterations converge, so
-the followers bench tries the dc iterations first and falls back to the ramp.
+the followers bench now tries the dc iterations first and falls back to the ramp. That meets
+both follower rows at tt (69.3 and 72.8 deg), but at slow the loop gain then never crosses unity,
+so the bench still gives no value at one corner. Not fixed yet.
 
 **Icarus crashed on the controller's testbench.** vvp stopped on a local bit initialised in its
 declaration inside an automatic function. Fix: the function assigns the bit in its body.
