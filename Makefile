@@ -24,7 +24,7 @@ build/rtl/cal_ctrl.vvp: rtl/cal_ctrl.sv
 # outside CI: each block's shortest bench at the crossings of the specification's ranges
 CROSSINGS := slow_cold_high,fast_hot_low,ss_bcs,ff_wcs
 crossings: rtl layout
-	signoff sim bench/crossings.toml channel loop shaper_loop startup comparator baseline_shift followers --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings
+	signoff sim bench/crossings.toml channel loop shaper_loop startup comparator baseline_shift replica followers --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings
 
 tables:
 	$(PYTHON) model/gmid_table.py --device nmos

@@ -1,6 +1,7 @@
 """Phase margin of the replica servo loop and of the vref and vcm followers, by double injection.
 
-Each loop is broken at one gate lead on a copy of the netlist, with the whole front end around it,
+The bench runs one group of loops, named on the command line: replica or followers. Each loop is
+broken at one gate lead on a copy of the netlist, with the whole front end around it,
 the comparator in reset and a 2 pF detector. The replica loop's gain follows the feedback current,
 so it is measured at the lowest and the highest code; the followers at the highest code, where
 the most current leaves vref through Mr.
@@ -14,11 +15,12 @@ import harness
 import loopgain
 from measure import MeasureError
 
-# name, subckt, instance, node, instance path, name of the node in the caller, codes
+# group, name, subckt, instance, node, instance path, name of the node in the caller, codes
 LOOPS = [
-    ("replica", "preamp_bias", "xsvp", "rdrain", "xfront.xpre.xbias", "xfront.xpre.rdrain", (0, 31)),
-    ("vref", "bias", "xvrinn", "vref", "xfront.xbias", "xfront.vref", (31,)),
-    ("vcm", "bias", "xvcinn", "vcm", "xfront.xbias", "xfront.vcm", (31,)),
+    ("replica", "replica", "preamp_bias", "xsvp", "rdrain", "xfront.xpre.xbias", "xfront.xpre.rdrain",
+     (0, 31)),
+    ("followers", "vref", "bias", "xvrinn", "vref", "xfront.xbias", "xfront.vref", (31,)),
+    ("followers", "vcm", "bias", "xvcinn", "vcm", "xfront.xbias", "xfront.vcm", (31,)),
 ]
 
 
@@ -43,14 +45,20 @@ def separate_drain(netlist, subckt, instance, node):
     return text
 
 
-def main():
+def main(argv):
+    groups = sorted({loop[0] for loop in LOOPS})
+    if len(argv) != 2 or argv[1] not in groups:
+        return harness.fail(MeasureError(f"usage: followers.py {'|'.join(groups)}"))
+    group = argv[1]
     figures = {}
     try:
         env = harness.environment()
         folder = env["SIGNOFF_DIR"]
         with open(env["SIGNOFF_NETLIST"]) as handle:
             netlist = handle.read()
-        for name, subckt, instance, node, path, port, codes in LOOPS:
+        for loop_group, name, subckt, instance, node, path, port, codes in LOOPS:
+            if loop_group != group:
+                continue
             broken = os.path.join(folder, f"cells_{name}.spice")
             with open(broken, "w") as handle:
                 if subckt == "bias":
@@ -63,7 +71,7 @@ def main():
                 body = (harness.includes(env, broken) + harness.static_front(code, ["Cdet in 0 2p"])
                         + loopgain.control_lines(path, node, prefix, port=port,
                                                  after_op=harness.OPERATING_POINT,
-                                                 before_op=harness.OPERATING_POINT_SETUP_DC_FIRST))
+                                                 before_op=harness.OPERATING_POINT_SETUP_SLOW_RAMP))
                 deck = harness.write_deck(folder, prefix, f"{name} loop gain at code {code}", body)
                 loopgain.run_ngspice(deck, folder)
                 harness.check_operating_point(folder, code, env["SIGNOFF_VDD"])
@@ -73,12 +81,10 @@ def main():
                 figures[f"crossing_{prefix}_mhz"] = crossing / 1e6
     except MeasureError as error:
         return harness.fail(error)
-    figures["pm_replica_deg"] = min(value for key, value in figures.items()
-                                    if key.startswith("pm_replica_"))
-    figures["pm_followers_deg"] = min(figures["pm_vref_code31_deg"], figures["pm_vcm_code31_deg"])
+    figures[f"pm_{group}_deg"] = min(value for key, value in figures.items() if key.startswith("pm_"))
     harness.report(figures)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -81,9 +81,10 @@ def static_front(code, detector, inject=1, compare_reset=1, compare_clock=1):
 # in use; the filters are within about 1 mv of their dc values after 20 us
 OPERATING_POINT_SETUP = ["optran 0 0 0 10n 20u 5u"]
 
-# the followers' broken-loop decks fail that transient at tt, where the dc iterations converge, so
-# they try the dc iterations first and fall back to the ramp
-OPERATING_POINT_SETUP_DC_FIRST = ["optran 1 1 1 10n 20u 5u"]
+# the followers' broken-loop deck at code 31 stops that transient at tt with "timestep too small",
+# and the dc iterations that converge there find a dead loop at slow, so these decks take a
+# slower ramp with a finer step
+OPERATING_POINT_SETUP_SLOW_RAMP = ["optran 0 0 0 5n 40u 10u"]
 
 OPERATING_POINT = ["print v(xfront.vref) v(xfront.vcm) v(out) v(code4) v(code3) v(code2) v(code1) v(code0)"
                    " v(xfront.xpre.settle) > operating_point.txt"]

@@ -821,10 +821,13 @@ Benches
        detector. baseline_shift_mv is the largest change of the preamplifier's output baseline
        between two codes. The drain voltages of Mf and the Mz copies, Mr's drain error and the
        current excess of Mr and the copies over Mf are printed at codes 4 and 31.
+   * - replica
+     - ``bench/followers.py replica``: loop gain by double injection of the replica servo loop
+       (broken at the servo's input on Mr's drain, codes 0 and 31).
    * - followers
-     - ``bench/followers.py``: loop gain by double injection of the replica servo loop (broken at
-       the servo's input on Mr's drain, codes 0 and 31) and of the vref and vcm followers (broken
-       at the gate of the follower's feedback device, code 31).
+     - ``bench/followers.py followers``: loop gain by double injection of the vref and vcm
+       followers (broken at the gate of the follower's feedback device, code 31). Both benches
+       take their operating point from a 10 us supply ramp over 40 us with a 5 ns step.
    * - logic
      - ``bench/logic.py``: the controller's self-checking testbench and its reset test in Icarus.
        The testbench checks the protocol timing against threshold models of the comparator, and

@@ -228,8 +228,8 @@ and by reading every netlist. Each finding below is fixed at its cause or stands
      - The bias block's vref and vcm followers and the replica loop had no stability bench.
      - specification check
      - Loop gain by double injection on each, with its real loads.
-     - followers bench, rows replica_loop_stability and follower_stability (at least 55 deg at
-       every corner)
+     - replica and followers benches, rows replica_loop_stability and follower_stability (at
+       least 55 deg at every corner)
    * - C13
      - Only sg13_lv_nmos had a gm/ID table, and no delay table existed.
      - specification check
@@ -311,7 +311,7 @@ specification, the locked rows and the reference manual only, by hand calculatio
        capacitor switched with the code met the row but raised the ENC at fast or stepped the
        output at done (five attempts in the failure notes). The worst trial starts 2.51 mV off its
        baseline at fast; the row trial_baseline stands in ``signoff/pending``.
-     - followers bench (rows replica_loop_stability, follower_stability); channel bench
+     - replica and followers benches (rows replica_loop_stability, follower_stability); channel bench
        trial_baseline_mv
 
 Review of the start-up and range plans

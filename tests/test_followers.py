@@ -37,3 +37,9 @@ def test_separated_follower_can_be_broken_at_its_gate():
 def test_wrong_instance_or_drain_fails(instance, node):
     with pytest.raises(MeasureError):
         followers.separate_drain(NETLIST, "bias", instance, node)
+
+
+@pytest.mark.parametrize("argv", [["followers.py"], ["followers.py", "bias"],
+                                  ["followers.py", "replica", "followers"]])
+def test_group_must_be_named(argv):
+    assert followers.main(argv) == 1

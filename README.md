@@ -70,7 +70,7 @@ The project's own rows, from the same run:
 | trial_baseline | at most 2 mV | 1.46 | 1.49 | 2.55 | channel (not met) |
 | vcm_excursion | at most 1 mV | 0.17 | 0.14 | 0.48 | channel |
 | baseline_shift | at most 2 mV | 0.54 | 0.25 | 0.38 | baseline_shift |
-| replica_loop_stability | at least 55 deg | 69.3 | 77.8 | 61.4 | followers |
+| replica_loop_stability | at least 55 deg | 69.3 | 77.8 | 61.4 | replica |
 | follower_stability | at least 55 deg | 71.5 | 71.8 | 71.0 | followers |
 | comparator_offset, sigma | at most 0.7 mV | 0.43 (30 samples) | 0.49 (10) | 0.61 (10) | comparator |
 | comparator_threshold | 13 to 17 mV | 15.4 | 16.1 | 15.2 | comparator |

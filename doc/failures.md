@@ -531,9 +531,14 @@ from a 20 us transient on a 5 us supply ramp (ngspice's optran), the way the cha
 use. At tt, where the dc iterations converge, the two operating points differ by 15 uV on the
 output and by less than 0.6 mV on the slow filter nodes. The followers bench's broken-loop
 deck at code 31 failed that transient at tt in the CI run, where its dc iterations converge, so
-the followers bench now tries the dc iterations first and falls back to the ramp. That meets
-both follower rows at tt (69.3 and 72.8 deg), but at slow the loop gain then never crosses unity,
-so the bench still gives no value at one corner. Not fixed yet.
+the followers bench tried the dc iterations first and fell back to the ramp. That met both
+follower rows at tt (69.3 and 72.8 deg), but at slow the loop gain at code 0 stayed near 1e-8:
+the first operating point fell back to the ramp, and the ac analysis's own operating point then
+converged by plain iteration to a state with the replica loop dead. The ramp alone with a 10 ns
+step stopped with "timestep too small" at tt on the code 31 deck, while a 5 ns step on a 10 us
+ramp over 40 us converged there and gave the same margin as the dc iterations (69.3 deg). Fix:
+the followers bench takes its operating point from that slower ramp with the finer step at
+every corner.
 
 **Icarus crashed on the controller's testbench.** vvp stopped on a local bit initialised in its
 declaration inside an automatic function. Fix: the function assigns the bit in its body.
