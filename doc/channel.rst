@@ -281,13 +281,45 @@ biased by copies of the bias core's current, and has four outputs.
        the folding, sink and input-cascode filters are within about 70 mV of their sources, and
        cleared only when the supply or the bias goes.
    * - settled
-     - The preamplifier output lies within about 40 mV of vref.
+     - The preamplifier output lies within about 40 mV of vref, and the supply has not risen
+       by more than about 40 to 55 mV since the controller's release.
 
 The supply slope is read as the current of a 1 pF cap_cmim from vdd into a diode, against
 about 50 nA, so a supply rising faster than about 50 mV/us holds ready low. The diode clears
 within about 0.7 us of the end of a ramp. The filter check is a gross one: a filter left near
 ground by a bypass that ended too early fails it, while the few tens of mV that the end of a ramp
 leaves on the input cascode's filter, which move the baseline by a fraction of a mV, pass.
+
+The calibrated code depends on the supply at which the calibration runs. The channel bench with
+only its supply changed (``signoff sim signoff/channel.toml channel --samples 0 --at
+vdd=0.95,1.0,1.05``, schematic blocks with the extracted core) gives the following codes.
+
+.. list-table:: Calibrated code against a static supply
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - 0.95 V
+     - 1.00 V
+     - 1.05 V
+     - corner supply
+   * - tt (27 C)
+     - 13
+     - 12
+     - 11
+     - 9 (1.20 V)
+   * - fast (85 C)
+     - 11
+     - 9
+     - 8
+     - 6 (1.32 V)
+
+The code moves by about one for each 50 mV, so a calibration is valid for the supply that it
+ran at. The power-on block therefore holds 0.3 of vdd on a 0.6 pF cap_cmim from the moment the
+controller is released, and compares a live copy with it in a pmos-input comparator: a rise of
+more than 11 to 16 mV on the tap (a width ratio of 1.5 in the pair, about 40 to 55 mV of
+supply) clears settled. An nmos switch tracks the tap while the controller is in reset, so each
+release of rst_n takes a fresh sample.
 
 The controller samples settled on the clock edge that raises inj in each decided trial, when the
 output has recovered from the previous charge, and a single low sample raises fail at done. The
@@ -296,9 +328,12 @@ otherwise pass every trial and give a valid-looking code. The check costs no clo
 
 The calibration starts at the first rising clock edge after both rst_n and ready are high. On a
 supply ramp faster than about 50 mV/us, start-up needs nothing from the user: rst_n may be tied
-high or driven from the supply. On a slower ramp the level detector alone releases the controller,
-and its threshold (0.86 to 1.0 V) lies below the supply range, so rst_n must then be released
-after vdd has reached 1.08 V (see the 100 us record below). The start-up benches give the
+high or driven from the supply. On a slower ramp the level detector alone releases the
+controller, below the supply range (0.86 to 1.0 V), and a calibration during which the supply
+rises by more than about 40 to 55 mV ends with fail (see the 100 us record below). On a ramp so slow
+that the supply moves less than that during the 6.3 us of a calibration, the code is valid for
+the supply at the release only, so after a slow ramp rst_n is pulsed low once the supply is at
+its level. The start-up benches give the
 following figures, each from one ``signoff sim`` run of its bench at that corner on this design
 (schematic blocks with the extracted preamplifier core).
 

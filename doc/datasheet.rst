@@ -50,8 +50,8 @@ Pins
      - 10 MHz calibration clock
    * - rst_n
      - input
-     - asynchronous reset of the calibration; on supply ramps faster than 50 mV/us it may be tied
-       high or driven from the supply, otherwise it is released once vdd is at least 1.08 V
+     - asynchronous reset of the calibration; it may be tied high or driven from the supply, and
+       a calibration that ends with fail is repeated by pulsing it low
    * - vcal
      - input
      - 1.00 V; the calibration charge is 20 fF times vcal
@@ -111,16 +111,18 @@ is held while the supply rises faster than about 50 mV/us, and on such a ramp re
 within about 0.7 us of its end, so rst_n may be tied high or driven from the supply.
 
 On a slower ramp ready comes before the end of the ramp, once the supply is above 0.86 to 1.0 V
-(fast to slow), which is below the supply range. On a 100 us ramp at tt with rst_n driven from
-the supply, the calibration then ran from 0.91 V upwards and kept code 13 where the settled
-channel calibrates to 9, with fail low, and likewise at fast (code 13 against 6). On such ramps rst_n must be released after vdd has
-reached 1.08 V; released 2 us after a 100 us ramp, the channel calibrates to the settled code at
-tt, slow and fast. Ramps of 1 us and 10 us are run at every corner in CI, and of 100 us in a
-record outside it (``make ramp-record``); the figures are in the reference manual.
+(fast to slow). The calibrated code depends on the supply at which the calibration runs, by about
+one code for 50 mV, so the power-on block holds the supply level from the controller's release
+and raises fail at done when the supply has risen by more than about 40 to 55 mV during the
+calibration. A calibration is valid for the supply that it ran at: after a slow ramp, or when the
+supply is moved, rst_n is pulsed low once the supply is at its level. Ramps of 1 us and 10 us are
+run at every corner in CI, and of 100 us in a record outside it (``make ramp-record``); the
+figures are in the reference manual.
 
 During each trial the controller also samples whether the preamplifier output lies within about
-40 mV of its reference level, and a trial that finds it elsewhere raises fail. A channel that did
-not come up therefore reports fail, never a valid-looking code.
+40 mV of its reference level and whether the supply has held, and a trial that finds either
+false raises fail. A channel that did not come up therefore reports fail, never a valid-looking
+code.
 
 Calibration
 -----------

@@ -127,7 +127,22 @@ xical calm calmb vdd vss por_inv
 xchigh out vref high ibias vdd vss por_cmpn winp=2u winn=8u
 xclow out vref notlow ibias vdd vss por_cmpn winp=8u winn=2u
 xihigh high highb vdd vss por_inv
-xnwin highb notlow winb vdd vss por_nand2
+
+* supply held since the controller's release
+* the calibrated code moves by about one for 50 mv of supply, so a calibration run while a slow
+* ramp goes on must end with fail. 0.3 of vdd is held on chold from the release of ctrl_rst_n,
+* and a live copy more than about 11 to 16 mv above it (width ratio 1.5, about 40 to 55 mv of
+* supply) clears settled. the low tap lets an nmos switch track it well at the slow corner, where
+* a pmos switch at half the supply was barely on. the switch tracks while the controller is in
+* reset, so each release of rst_n takes a fresh sample
+xrholdtop vdd holdtap vss rppd w=0.5u l=700u b=0
+xrholdbottom holdtap vss vss rppd w=0.5u l=300u b=0
+xswhold holdtap rstb held vss sg13_lv_nmos w=0.3u l=0.13u
+xchold held vss cap_cmim w=20u l=20u
+xcmprise holdtap held risen pbias vdd vss por_cmpp winp=6u winn=4u
+xirise risen steady vdd vss por_inv_low
+
+xnwin highb notlow steady winb vdd vss por_nand3
 xiwin winb settled vdd vss por_inv
 
 * ready latch: set once the bypass is open, the supply no longer rises and the filters have

@@ -556,10 +556,24 @@ gave 9. At fast the controller was released at 0.86 V and kept code 13 against 6
 fail low. The level detector compares 0.4 of vdd with the bias core's nmos diode voltage, so its
 threshold (about 0.86 to 1.0 V over the corners) lies below the 1.08 V minimum supply, and the
 window on the preamplifier output passes because vref moves with the supply. The 10 us rows and
-the 100 us record with rst_n released after the ramp are not affected. Not fixed yet: the
-threshold must rise to just below 1.08 V at every corner, for example by a second tap compared
-with vref, which spreads far less than the diode voltage; until then rst_n must be released after
-the supply has reached its range. The record stands in the pending list.
+the 100 us record with rst_n released after the ramp are not affected.
+
+A second level check, 0.58 of vdd against vref, was tried next. It released the controller at
+0.95 V at tt and again at 0.86 V at fast, where its 0.58 of vdd met vref at a supply of 1.0 V on
+paper: below about 1 V, vref follows the supply, because its follower runs out of room. A
+quarter-scale copy of the bias block's input replica, the reference ahead of that follower, spread
+from 0.46 to 0.58 V over the corners. The channel bench with only the supply changed then showed
+that no level can serve: the calibrated code moves by about one for 50 mV of supply (13, 12 and
+11 at 0.95, 1.0 and 1.05 V against 9 at 1.2 V at tt, and 11, 9 and 8 against 6 at 1.32 V at
+fast), so a calibration is valid only for the supply that it ran at, and on a slow ramp the final
+supply is not known when ready comes. Fix: the power-on block holds a tap of vdd from the
+controller's release, and settled goes low when the supply has risen by more than about 40 to
+55 mV since, so a calibration run on a rising supply ends with fail. The first version held 0.7
+of vdd through a pmos switch into an nmos-input comparator, and at fast the comparator's low
+output, which cannot fall below its tail node, sat at the inverter's threshold. Held at half of
+vdd, the pmos switch was barely on at slow, and both calibrations there ended with fail on a
+steady supply. The tap now sits at 0.3 of vdd, passed by an nmos switch and read by a
+pmos-input comparator.
 
 ## Shaper range
 
