@@ -380,24 +380,29 @@ Every calibration in these runs took 63 cycles with fail low.
      - tt
      - slow
      - fast
-   * - first and second code, rst_n released 2 us after the ramp
+   * - first and second code, rst_n released 2 us after the ramp (before the supply-held check)
      - 9, 9
      - 17, 17
      - 6, 6
    * - first and second code, rst_n driven from the supply
-     - 13, 9 (missed)
-     - 17, 17
-     - 13 with fail low and tau_f 36 ns (missed)
+     - 13 with fail low, 9 (missed)
+     - fail, 17
+     - 15 with fail low and tau_f 36 ns (missed)
    * - supply at the controller's release, rst_n driven from the supply (V)
      - 0.914
      - 1.007
      - 0.859
 
-With rst_n driven from the supply, the first calibrations at tt and fast ran while the supply
-was still rising, below the supply range, and kept code 13 with fail low, where the settled
-channel calibrates to 9 and 6. At fast the record's measurement stopped at the invalid first
-calibration, so the fast code and release supply were read from its waveform. This is the fault that the
-early_reset row is meant to exclude; it is open, and stands in the pending list.
+The rows with rst_n driven from the supply come from ``signoff sim bench/ramp_record.toml
+slow_ramp_early_reset`` on the design as committed; the row with rst_n released after the ramp
+comes from the record made before the supply-held check was added, which leaves a calibration
+on a steady supply unchanged. At slow the first calibration ran while the supply rose from
+1.007 V and ended with fail, as intended. At tt and fast the supply rose by about 75 and 80 mV
+during the first calibration, more than the check's 40 to 55 mV, and the calibration still
+ended with fail low at codes 13 and 15, where the settled channel calibrates to 9 and 6. At
+fast the record's measurement stopped at the invalid first calibration, so the fast code was
+read from its waveform. Why the check did not trip there is not found yet. This is the fault
+that the early_reset row is meant to exclude, and it stands in the pending list.
 
 Calibration sequence
 --------------------

@@ -114,8 +114,10 @@ On a slower ramp ready comes before the end of the ramp, once the supply is abov
 (fast to slow). The calibrated code depends on the supply at which the calibration runs, by about
 one code for 50 mV, so the power-on block holds the supply level from the controller's release
 and raises fail at done when the supply has risen by more than about 40 to 55 mV during the
-calibration. A calibration is valid for the supply that it ran at: after a slow ramp, or when the
-supply is moved, rst_n is pulsed low once the supply is at its level. Ramps of 1 us and 10 us are
+calibration. On the 100 us ramps of the record this raised fail at slow, but not at tt and fast,
+where the first calibration kept a wrong code with fail low. A calibration is valid for the
+supply that it ran at: after a ramp slower than 50 mV/us, or when the supply is moved, rst_n is
+pulsed low once the supply is at its level. Ramps of 1 us and 10 us are
 run at every corner in CI, and of 100 us in a record outside it (``make ramp-record``); the
 figures are in the reference manual.
 

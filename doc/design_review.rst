@@ -343,17 +343,19 @@ drawing plan (F2, F4) are entered when those blocks are drawn.
        fast and the filters are near their sources. No RC timed from the supply decides start-up.
      - rows ramp_calibration and early_reset (10 us ramp, three corners), ramp_bias_startup and
        ready_after_ramp (startup_ramp bench); ``make ramp-record`` with 100 us ramps, where
-       early_reset still misses at tt and fast (code 13 against 9 and 6, controller released at
-       0.91 and 0.86 V) and
-       stands in the pending list
+       early_reset still misses at tt and fast (codes 13 and 15 with fail low against 9 and 6,
+       controller released at 0.914 and 0.859 V) and stands in the pending list
    * - E2
      - The shaped peak stays within 1 % of the small-charge line only to 7 fC at tt, and after
        50 fC the output is back within 1 % of the 10 fC peak only after about 415 ns at tt (1.4 %
        still at 500 ns at fast).
      - costs range
-     - Not fixed yet. Three attempts on the shaper (failure notes, Shaper range) each missed a
-       row at one corner; the two rows stand in the pending list with the committed design's
-       figures.
+     - Not fixed yet. Four attempts on the shaper (failure notes, Shaper range), run with the
+       range, channel, enc, startup, shaper_loop and model benches at three corners. The fourth
+       met both rows (linearity 0.03 to 0.54 %, tail 0.02 to 0.22 %) with the ENC within 9 %,
+       but took bias_startup at slow to 2.03 us and left shaper_stability without a value at
+       fast, so it was not kept. The two rows stand in the pending list with the committed
+       design's figures.
      - rows linearity_20fc and overload_recovery (range bench, three corners)
    * - E3
      - trial_baseline and calibration_step_ratio stood pending; a calibration that starts from a
@@ -397,5 +399,8 @@ drawing plan (F2, F4) are entered when those blocks are drawn.
        moves the release 2.0, 0.2 and 3.1 us ahead of the end of the ramp at tt, slow and fast.
        The 100 us record shows that the finding is not closed yet: on a ramp slower than the
        slope detector's 50 mV/us the level detector alone releases the controller, below the
-       supply range.
+       supply range. The calibrated code moves by about one for 50 mV of supply (channel bench
+       at 0.95 to 1.05 V), so no fixed level can serve, and the power-on block now raises fail
+       when the supply rises during a calibration; in the record it did so at slow but not at
+       tt and fast.
      - the fault slope_capacitor_on_ground in signoff/channel.toml; ``make ramp-record``

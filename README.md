@@ -85,13 +85,14 @@ The project's own rows, from the same run:
 | linearity_20fc | at most 2 % | 27.3 | 40.9 | 18.4 | range (not met) |
 | overload_recovery | at most 1 % | 0.43 | 0.19 | 1.15 | range (not met) |
 
-With 100 us supply ramps (`make ramp-record`, outside CI) the channel calibrates to its settled
-code at every corner when rst_n is released after the ramp, but with rst_n driven from the supply
-it is released below the supply range at tt and fast and keeps a wrong code with fail low; until
-the power-on block's level threshold is raised, rst_n must be released after vdd has reached
-1.08 V on ramps slower than 50 mV/us. The shaper's linear range is still that of the committed
-design, about 7 fC at tt. All 30 mismatch samples calibrate. `signoff run signoff/preamp_core.toml` signs the drawn core off
-on its own: zero DRC errors in the kit's KLayout deck, an LVS match, zero violations of the
+With 100 us supply ramps (`make ramp-record`, outside CI) and rst_n driven from the supply, the
+power-on block's supply-held check raised fail at slow as intended, but at tt and fast the first
+calibration kept a wrong code with fail low; the calibrated code moves by about one for 50 mV of
+supply, so after a ramp slower than 50 mV/us rst_n must be pulsed low once the supply is at its
+level. The shaper's linear range is still that of the committed design, about 7 fC at tt; a
+redesign that met both range rows lost bias_startup at slow and shaper_stability at fast, and is
+not kept. All 30 mismatch samples calibrate. `signoff run signoff/preamp_core.toml` signs the
+drawn core off on its own: zero DRC errors in the kit's KLayout deck, an LVS match, zero violations of the
 project's own check of LU.b and the wide-metal spacing rules (`layout/rules.py`), and the planted
 layout fault caught. The channel's own run catches its four planted faults: the replica loop's
 capacitor left at its earlier size (replica_loop_stability), the servo's gain resistor drawn ten

@@ -573,7 +573,11 @@ of vdd through a pmos switch into an nmos-input comparator, and at fast the comp
 output, which cannot fall below its tail node, sat at the inverter's threshold. Held at half of
 vdd, the pmos switch was barely on at slow, and both calibrations there ended with fail on a
 steady supply. The tap now sits at 0.3 of vdd, passed by an nmos switch and read by a
-pmos-input comparator.
+pmos-input comparator. The 10 us early_reset row reads 0 codes at every corner with it. In the
+100 us record it raised fail at slow (released at 1.007 V), but at tt and fast, released at 0.914
+and 0.859 V, the first calibrations ended with fail low at codes 13 and 15 although the supply
+rose by about 75 and 80 mV during them. Not fixed yet: the cause is not found, and the record
+stands in the pending list.
 
 ## Shaper range
 
@@ -601,11 +605,73 @@ tail 0.61, 1.20 and 0.26 %, peaking 24.9, 29.0 and 21.8 ns. Not kept: the tail a
 tail fell to 0.07, 0.08 and 0.11 %, but linearity at fast rose to 2.94 % and the peaking at fast
 fell to 18.3 ns, below the 20 ns limit. Not kept.
 
-The redesign continues from the second attempt, whose variants with a further 35 or 70 fF from
-the preamplifier output to pz reached 0.75 % and 0.03 % at slow (70 fF) and 2.18 % of
-linearity at fast (35 fF); the rows linearity_20fc and
-overload_recovery stand in the pending list until a design meets them at every corner together
-with every other row.
+**The second attempt rebuilt.** Its files were lost, so it was rebuilt from the notes above
+without the replica reference: C1 doubled, R1 halved, the lift an rppd, and amp2 on a 24 um load
+with an 80 uA tail. Linearity 5.4, 1.1 and 20.1 %, tail 0.59, 1.27 and 0.26 %, peaking 25.4, 31.4
+and 23.4 ns. The inner nodes showed out1 and out2 linear within 1 % and the error in amp3. Its
+2/2 um NMOS mirror needs about 0.6 V of drain at fast, so with o3 near vcm the output device sat
+in triode at rest and the gain rose as the pulse lifted o3. The same mirror is why the committed
+design's gain at fast is 7.5 mV/fC against 11.5 at tt, and why its third amplifier crosses over
+lower at fast. The tail at slow is the first stage's leak: after 50 fC out1 decays with R1 C1
+near 140 ns and the pole-zero residue is still 1.2 % at 500 ns. Fix: a 12/2 um mirror, and R1 C1
+and Rpz C3 cut to 0.6 of their values, which brought the tail to 0.03, 0.16 and 0.02 %.
+
+**Amp3 then outran the RC at fast.** With the mirror in saturation the peaking read 20.9, 25.9
+and 16.8 ns, a spread of 1.54 against the 1.5 of the window. Cause: the constant-gm current that
+biases the amplifiers is 6.7, 10 and 15 uA at slow, tt and fast, and amp3's pair is in weak
+inversion, so its gm spreads wider than any RC constant. Fix: a reference of vcm over an rppd,
+forced by a small amplifier onto a PMOS whose gate feeds all three tails; it gives 9.6, 10 and
+11 uA. Peaking 20.8, 23.9 and 17.8 ns, a spread of 1.34, linearity 1.85, 0.11 and 3.32 %.
+
+**The ENC rose 10.8 % at tt.** The enc bench read 328 e- on that design, above the 10 % allowed.
+The shaper's own share grew from 110 to 158 e-: half the first-stage gain referred amp3, R2, R4
+and the vcm filter's rppd twice as strongly to the input, and a gain of 8 in C3/C4 raised the
+vcm filter's noise gain. Fix: C3/C4 lowered to about 4.7, which also keeps o3 below the top of
+amp3's range at fast, and the 2.6 kOhm resistor in amp2's feedback lead shortened to a 32 Ohm
+lead. The vcm filter's capacitor was also raised from 1.2 to 3 pF, which cut its resistor's share
+from 48 to 32 e-, but the startup bench then read 2.48 and 3.15 us at tt and slow for bias_startup
+(at most 2 us), because vcm charged the larger filter; it went back to 1.2 pF.
+
+**Gain rising with the charge at slow.** Linearity read 0.29, 2.35 and 1.19 % with that design:
+2 % more gain at 20 fC than at 2 fC at slow, while fast lost gain. The lift sets out1's level and
+the two corners want opposite levels: an rppd lift of 650 um gave 0.60 % at slow and 2.49 % at
+fast, 512 um gave 1.80 and 1.51 %. A lift that carries vgs/R at slow was too strong there (8 %).
+Amp2's follower gain was about 0.85 at slow, because R2 loads its output, and it rose with the
+pulse. Fix: the lift split between a 1600 um rppd and a 0.4/2.2 um sink on the constant-gm current,
+which is strong at fast and weak at slow, and the differentiator scaled 1.5 times in impedance
+(C3 about 1 pF). 35 or 55 fF from the preamplifier output to pz gave 0.6 % less at slow and
+0.4 % more at fast, so it was not used.
+
+**The calibration path at slow moved with the vcm filter.** With the 3 pF vcm filter the slow
+corner calibrated to code 16 instead of 17 (channel bench). Its first trial, at code 16, passed,
+so the search visited code 8, and that trial began 7.6 mV off the settled baseline, against 2 mV
+for the row trial_baseline. That is the mechanism of the pending trial_baseline entry at fast:
+the low-code trials start before the replica servo has moved the gate line. Moving amp1's tail
+to ibias or giving amp1 an 80/2 um load kept code 16. With the filter back at 1.2 pF (and amp1 on
+ibias) the slow corner calibrates to 17 and reads 1.41 mV.
+
+**Start-up 80 ns later at slow.** The startup bench reads 2.03 us for bias_startup at slow, against
+1.95 us with the committed shaper and a limit of 2 us (1.57 us at tt and 1.38 us at fast are
+unchanged). The last line to settle is the preamplifier output at code 31. Putting back the old
+100 nA lift, amp1's tail on ibias, amp1's 15 um load, or the tail reference taking vgsfilt instead
+of vcm each left it at 2.03 us, so the cause lies in the first stage's new C1, R1 or output level,
+not yet isolated.
+
+**No operating point for amp1's loop at fast.** With amp1 moved back to ibias, the shaper_loop
+bench's deck that breaks amp1's lead fails its operating point at fast (timestep too small at
+rst_n), so shaper_stability is not measured there. The margins read 102.4 and 100.9 deg at tt and
+slow, and the variant with amp1 on the tail reference read 103.7 deg at fast.
+
+**The fourth attempt meets both rows but loses two others.** The range bench reads linearity
+0.03, 0.53 and 0.54 % and overload 0.05, 0.22 and 0.02 % at tt, slow and fast, and the enc bench
+reads 322.5, 300.0 and 347.6 e- (296.9, 275.4 and 360.0 with the committed shaper). Its sizes:
+C1 a 17.5 um square with R1 of 256 um, Rpz scaled to match, amp2 and amp3 on the vcm
+reference, amp3's mirror 12/2 um, the differentiator 1.5 times in impedance with C3/C4 about
+4.7 and a resistor from sum3 to ground, the lift split between a 1600 um rppd and a 0.4/2.2 um
+sink on ibias, amp1's load 40 um, amp2's load 24 um with 7 tail units, and R6 16 um. Not kept:
+bias_startup at slow reads 2.03 us against 2 us, and shaper_stability has no value at fast, both
+rows of the specification that the committed design meets. The rows linearity_20fc and
+overload_recovery stay in the pending list with the committed design's figures.
 
 ## Preamplifier core layout
 
