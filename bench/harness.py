@@ -130,6 +130,18 @@ def write_deck(folder, name, title, body):
     return path
 
 
+def run_with_slower_ramp(folder, name, title, body_for, run):
+    """Runs the deck with the ramp operating point and, if ngspice fails, once more with the slower
+    ramp. body_for takes the optran lines and gives the deck's body; run is the ngspice runner."""
+    deck = write_deck(folder, name, title, body_for(OPERATING_POINT_SETUP))
+    try:
+        run(deck, folder)
+    except MeasureError:
+        deck = write_deck(folder, f"{name}_slower_ramp", title, body_for(OPERATING_POINT_SETUP_SLOW_RAMP))
+        run(deck, folder)
+    return deck
+
+
 def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -25,12 +25,14 @@ def margin_at(env, broken, detector, code):
     folder = os.path.join(env["SIGNOFF_DIR"], f"code_{code:02d}")
     os.makedirs(folder, exist_ok=True)
     load = [f"Cdet in 0 {detector:g}"] if detector > 0 else []
-    body = (harness.includes(env, broken) + harness.static_front(code, load)
-            + loopgain.control_lines(PATH, BREAK[1], "loop", port="in",
-                                     after_op=harness.OPERATING_POINT,
-                                     before_op=harness.OPERATING_POINT_SETUP))
-    deck = harness.write_deck(folder, "loop", f"preamplifier loop gain at code {code}", body)
-    loopgain.run_ngspice(deck, folder)
+
+    def body_for(setup):
+        return (harness.includes(env, broken) + harness.static_front(code, load)
+                + loopgain.control_lines(PATH, BREAK[1], "loop", port="in",
+                                         after_op=harness.OPERATING_POINT, before_op=setup))
+
+    harness.run_with_slower_ramp(folder, "loop", f"preamplifier loop gain at code {code}", body_for,
+                                 loopgain.run_ngspice)
     harness.check_operating_point(folder, code, env["SIGNOFF_VDD"])
     frequency, gain = loopgain.loop_gain_from_files(os.path.join(folder, "loop"))
     margin, crossing = loopgain.worst_margin(frequency, gain)

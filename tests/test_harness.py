@@ -70,3 +70,32 @@ def test_static_front_defaults_to_the_state_after_calibration():
     awake = harness.static_front(12, [], inject=0, compare_clock=0)
     levels = {line.split()[0]: line.split()[3] for line in awake if line.startswith("V")}
     assert levels["Vinj"] == "{0*vdd}" and levels["Vcmp_clk"] == "{0*vdd}"
+
+
+def test_slower_ramp_only_after_a_failure(tmp_path):
+    decks = []
+
+    def run(deck, folder):
+        decks.append(open(deck).read())
+        if len(decks) == 1:
+            raise MeasureError("ngspice failed")
+
+    harness.run_with_slower_ramp(str(tmp_path), "loop", "title", lambda setup: list(setup), run)
+    assert len(decks) == 2
+    assert harness.OPERATING_POINT_SETUP[0] in decks[0]
+    assert harness.OPERATING_POINT_SETUP_SLOW_RAMP[0] in decks[1]
+
+
+def test_no_retry_when_the_first_run_passes(tmp_path):
+    decks = []
+    harness.run_with_slower_ramp(str(tmp_path), "loop", "title", lambda setup: list(setup),
+                                 lambda deck, folder: decks.append(deck))
+    assert len(decks) == 1
+
+
+def test_second_failure_is_raised(tmp_path):
+    def run(deck, folder):
+        raise MeasureError("ngspice failed")
+
+    with pytest.raises(MeasureError):
+        harness.run_with_slower_ramp(str(tmp_path), "loop", "title", lambda setup: list(setup), run)
