@@ -540,6 +540,12 @@ ramp over 40 us converged there and gave the same margin as the dc iterations (6
 the followers bench takes its operating point from that slower ramp with the finer step at
 every corner.
 
+**The loop bench's operating point failed at slow with 5 pF.** After the supply-held check was
+added to the power-on block, the CI run's loop deck at code 4 with a 5 pF detector at slow stopped
+with "timestep too small" in the ramp transient, and the phase_margin row had no value there. Fix:
+the loop bench reruns a deck whose ngspice run fails once with the slower ramp and finer step of
+the followers bench; decks that pass keep the faster ramp, so their figures do not move.
+
 **Icarus crashed on the controller's testbench.** vvp stopped on a local bit initialised in its
 declaration inside an automatic function. Fix: the function assigns the bit in its body.
 
