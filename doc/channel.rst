@@ -401,8 +401,10 @@ on a steady supply unchanged. At slow the first calibration ran while the supply
 during the first calibration, more than the check's 40 to 55 mV, and the calibration still
 ended with fail low at codes 13 and 15, where the settled channel calibrates to 9 and 6. At
 fast the record's measurement stopped at the invalid first calibration, so the fast code was
-read from its waveform. Why the check did not trip there is not found yet. This is the fault
-that the early_reset row is meant to exclude, and it stands in the pending list.
+read from its waveform. A rerun of the tt deck with the block's nodes saved showed why the
+check did not trip: its comparator's output rises gradually with the difference, so the check
+decided at about 21 mV on the tap (about 70 mV of supply), after the last trial. This is the
+fault that the early_reset row is meant to exclude, and it stands in the pending list.
 
 Calibration sequence
 --------------------

@@ -582,8 +582,12 @@ steady supply. The tap now sits at 0.3 of vdd, passed by an nmos switch and read
 pmos-input comparator. The 10 us early_reset row reads 0 codes at every corner with it. In the
 100 us record it raised fail at slow (released at 1.007 V), but at tt and fast, released at 0.914
 and 0.859 V, the first calibrations ended with fail low at codes 13 and 15 although the supply
-rose by about 75 and 80 mV during them. Not fixed yet: the cause is not found, and the record
-stands in the pending list.
+rose by about 75 and 80 mV during them. A rerun of the tt deck with the block's nodes saved
+showed the cause: the comparator's output rose gradually with the difference (0.09, 0.22, 0.38
+and 0.51 V at 7, 13, 19 and 24 mV on the tap, at a supply near 1 V), so the inverter switched
+only at about 21 mV, at 82.4 us, after the last trial had sampled settled at 82.25 us. The
+decision is about 70 mV of supply there, not the 40 to 55 mV of the design. Not fixed yet: the
+comparator needs more gain, or a smaller width ratio, and the record stands in the pending list.
 
 ## Shaper range
 
