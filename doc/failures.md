@@ -546,6 +546,12 @@ with "timestep too small" in the ramp transient, and the phase_margin row had no
 the loop bench reruns a deck whose ngspice run fails once with the slower ramp and finer step of
 the followers bench; decks that pass keep the faster ramp, so their figures do not move.
 
+**The planted replica fault timed out.** In the same CI run the fault small_replica_capacitor, the
+replica loop's capacitor at its earlier size, was not caught: its replica bench, whose operating
+point now comes from the slower ramp, had not finished after 30 minutes at tt and at one more
+corner, because the unstable loop oscillates through the 40 us transient, and a bench that gives
+no value does not count as a fail. Not fixed yet: the fault stands in the pending list.
+
 **Icarus crashed on the controller's testbench.** vvp stopped on a local bit initialised in its
 declaration inside an automatic function. Fix: the function assigns the bit in its body.
 
