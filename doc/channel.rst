@@ -282,7 +282,7 @@ biased by copies of the bias core's current, and has four outputs.
        cleared only when the supply or the bias goes.
    * - settled
      - The preamplifier output lies within about 40 mV of vref, and the supply has not risen
-       by more than about 40 to 55 mV since the controller's release.
+       by more than about 40 to 70 mV since the controller's release.
 
 The supply slope is read as the current of a 1 pF cap_cmim from vdd into a diode, against
 about 50 nA, so a supply rising faster than about 50 mV/us holds ready low. The diode clears
@@ -316,9 +316,10 @@ vdd=0.95,1.0,1.05``, schematic blocks with the extracted core) gives the followi
 
 The code moves by about one for each 50 mV, so a calibration is valid for the supply that it
 ran at. The power-on block therefore holds 0.3 of vdd on a 0.6 pF cap_cmim from the moment the
-controller is released, and compares a live copy with it in a pmos-input comparator: a rise of
-more than 11 to 16 mV on the tap (a width ratio of 1.5 in the pair, about 40 to 55 mV of
-supply) clears settled. An nmos switch tracks the tap while the controller is in reset, so each
+controller is released, and compares a live copy with it in a pmos-input comparator, whose
+width ratio of 1.5 balances the pair 11 to 16 mV apart. A rise on the tap clears settled, but the
+comparator's output rises gradually, and in the 100 us record at tt the check switched at about
+21 mV on the tap (about 70 mV of supply). An nmos switch tracks the tap while the controller is in reset, so each
 release of rst_n takes a fresh sample.
 
 The controller samples settled on the clock edge that raises inj in each decided trial, when the
@@ -330,7 +331,7 @@ The calibration starts at the first rising clock edge after both rst_n and ready
 supply ramp faster than about 50 mV/us, start-up needs nothing from the user: rst_n may be tied
 high or driven from the supply. On a slower ramp the level detector alone releases the
 controller, below the supply range (0.86 to 1.0 V), and a calibration during which the supply
-rises by more than about 40 to 55 mV ends with fail (see the 100 us record below). On a ramp so slow
+rises by more than about 40 to 70 mV ends with fail (see the 100 us record below). On a ramp so slow
 that the supply moves less than that during the 6.3 us of a calibration, the code is valid for
 the supply at the release only, so after a slow ramp rst_n is pulsed low once the supply is at
 its level. The start-up benches give the
@@ -398,7 +399,7 @@ slow_ramp_early_reset`` on the design as committed; the row with rst_n released 
 comes from the record made before the supply-held check was added, which leaves a calibration
 on a steady supply unchanged. At slow the first calibration ran while the supply rose from
 1.007 V and ended with fail, as intended. At tt and fast the supply rose by about 75 and 80 mV
-during the first calibration, more than the check's 40 to 55 mV, and the calibration still
+during the first calibration, about the 70 mV at which the check switched, and the calibration still
 ended with fail low at codes 13 and 15, where the settled channel calibrates to 9 and 6. At
 fast the record's measurement stopped at the invalid first calibration, so the fast code was
 read from its waveform. A rerun of the tt deck with the block's nodes saved showed why the

@@ -113,7 +113,7 @@ within about 0.7 us of its end, so rst_n may be tied high or driven from the sup
 On a slower ramp ready comes before the end of the ramp, once the supply is above 0.86 to 1.0 V
 (fast to slow). The calibrated code depends on the supply at which the calibration runs, by about
 one code for 50 mV, so the power-on block holds the supply level from the controller's release
-and raises fail at done when the supply has risen by more than about 40 to 55 mV during the
+and raises fail at done when the supply has risen by more than about 40 to 70 mV during the
 calibration. On the 100 us ramps of the record this raised fail at slow, but not at tt and fast,
 where the first calibration kept a wrong code with fail low. A calibration is valid for the
 supply that it ran at: after a ramp slower than 50 mV/us, or when the supply is moved, rst_n is

@@ -131,8 +131,9 @@ xihigh high highb vdd vss por_inv
 * supply held since the controller's release
 * the calibrated code moves by about one for 50 mv of supply, so a calibration run while a slow
 * ramp goes on must end with fail. 0.3 of vdd is held on chold from the release of ctrl_rst_n,
-* and a live copy more than about 11 to 16 mv above it (width ratio 1.5, about 40 to 55 mv of
-* supply) clears settled. the low tap lets an nmos switch track it well at the slow corner, where
+* and a live copy above it clears settled. the width ratio of 1.5 puts the balance 11 to 16 mv
+* apart, but the output rises gradually, so at tt near 1 v the inverter switched at about 21 mv
+* (about 70 mv of supply). the low tap lets an nmos switch track it well at the slow corner, where
 * a pmos switch at half the supply was barely on. the switch tracks while the controller is in
 * reset, so each release of rst_n takes a fresh sample
 xrholdtop vdd holdtap vss rppd w=0.5u l=700u b=0
