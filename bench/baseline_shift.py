@@ -53,6 +53,44 @@ def code_lines(code, supply, probe_list):
     return lines
 
 
+def unwritten_codes(folder, codes):
+    """Codes whose operating point or baseline file is missing or empty after a run."""
+    found = []
+    for code in codes:
+        paths = [os.path.join(folder, f"code_{code:02d}", name)
+                 for name in ("operating_point.txt", "baseline.txt")]
+        if not all(os.path.isfile(path) and os.path.getsize(path) > 0 for path in paths):
+            found.append(code)
+    return found
+
+
+def run_codes(folder, front, codes, supply, probe_list, run):
+    """One deck holds every code, each with its own ramp operating point. ngspice goes on after
+    an operating point that stops with "timestep too small", and that code's files stay empty;
+    those codes alone run again with the slower ramp, since the whole deck on it outlasts the
+    bench's time. A failure that leaves every code written is raised."""
+    def body(setup, chosen):
+        lines = [line for code in chosen for line in code_lines(code, supply, probe_list)]
+        return front + [".control", *setup, *lines, ".endc"]
+
+    for code in codes:
+        for name in ("operating_point.txt", "baseline.txt"):
+            path = os.path.join(folder, f"code_{code:02d}", name)
+            if os.path.exists(path):
+                os.remove(path)
+    title = "preamplifier baseline over the codes"
+    try:
+        run(harness.write_deck(folder, "baseline", title, body(harness.OPERATING_POINT_SETUP, codes)),
+            folder)
+    except MeasureError:
+        failed = unwritten_codes(folder, codes)
+        if not failed:
+            raise
+        run(harness.write_deck(folder, "baseline_slower_ramp", title,
+                               body(harness.OPERATING_POINT_SETUP_SLOW_RAMP, failed)), folder)
+    return unwritten_codes(folder, codes)
+
+
 def read_point(path, probe_list):
     values = {}
     try:
@@ -108,13 +146,8 @@ def main():
         codes = range(FIRST_CODE, LAST_CODE + 1)
         for code in codes:
             os.makedirs(os.path.join(folder, f"code_{code:02d}"), exist_ok=True)
-        control = [".control", *harness.OPERATING_POINT_SETUP]
-        for code in codes:
-            control += code_lines(code, env["SIGNOFF_VDD"], probe_list)
-        control.append(".endc")
-        body = harness.includes(env) + harness.static_front(FIRST_CODE, ["Cdet in 0 2p"]) + control
-        deck = harness.write_deck(folder, "baseline", "preamplifier baseline over the codes", body)
-        loopgain.run_ngspice(deck, folder)
+        front = harness.includes(env) + harness.static_front(FIRST_CODE, ["Cdet in 0 2p"])
+        run_codes(folder, front, codes, env["SIGNOFF_VDD"], probe_list, loopgain.run_ngspice)
         points = {}
         for code in codes:
             subfolder = os.path.join(folder, f"code_{code:02d}")

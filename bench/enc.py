@@ -50,7 +50,7 @@ def calibrate(env, folder):
     return channel_measure.measure_folder(folder)
 
 
-def noise_deck(env, folder, code):
+def noise_body(env, code, setup):
     detector = [
         "Cdet in 0 1.9p",
         f"Vtest test_source 0 pwl(0 0 {STEP_TIME:g} 0 {STEP_TIME + 1e-9:g} {-TEST_STEP:g}) ac 1",
@@ -61,7 +61,7 @@ def noise_deck(env, folder, code):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        *harness.OPERATING_POINT_SETUP,
+        *setup,
         "op",
         *harness.OPERATING_POINT,
         f"noise v(sh_out) vtest {NOISE_SWEEP} 1",
@@ -78,8 +78,12 @@ def noise_deck(env, folder, code):
         "wrdata vcal_ac.dat vm(sh_out)",
         ".endc",
     ]
-    body = harness.includes(env) + harness.static_front(code, detector) + control
-    return harness.write_deck(folder, "noise", "channel noise at the calibrated code", body)
+    return harness.includes(env) + harness.static_front(code, detector) + control
+
+
+def run_noise(env, folder, code):
+    harness.run_with_slower_ramp(folder, "noise", "channel noise at the calibrated code",
+                                 lambda setup: noise_body(env, code, setup), loopgain.run_ngspice)
 
 
 def read_spectrum(path):
@@ -217,7 +221,7 @@ def main():
         folder = env["SIGNOFF_DIR"]
         calibrated = calibrate(env, folder)
         code = int(calibrated["cal_code"])
-        loopgain.run_ngspice(noise_deck(env, folder, code), folder)
+        run_noise(env, folder, code)
         harness.check_operating_point(folder, code, env["SIGNOFF_VDD"])
         total, terms = read_totals(os.path.join(folder, "noise_totals.txt"))
         time, vectors = read_wrdata(os.path.join(folder, "step.dat"), ["v(sh_out)"])

@@ -83,7 +83,8 @@ OPERATING_POINT_SETUP = ["optran 0 0 0 10n 20u 5u"]
 
 # the followers' broken-loop deck at code 31 stops that transient at tt with "timestep too small",
 # and the dc iterations that converge there find a dead loop at slow, so these decks take a
-# slower ramp with a finer step
+# slower ramp with a finer step. the other static benches fall back on it through
+# run_with_slower_ramp when the faster ramp fails
 OPERATING_POINT_SETUP_SLOW_RAMP = ["optran 0 0 0 5n 40u 10u"]
 
 OPERATING_POINT = ["print v(xfront.vref) v(xfront.vcm) v(out) v(code4) v(code3) v(code2) v(code1) v(code0)"

@@ -202,8 +202,8 @@ def detector(step=False, capacitance=DETECTOR):
                     f"Ctest test in {enc.TEST_CAPACITANCE:g}"]
 
 
-def operating_deck(env, folder, code, caps, comparator_inputs, capacitance):
-    control = [".control", "set wr_singlescale", "set wr_vecnames", *harness.OPERATING_POINT_SETUP, "op",
+def operating_body(env, code, caps, comparator_inputs, capacitance, setup):
+    control = [".control", "set wr_singlescale", "set wr_vecnames", *setup, "op",
                *harness.OPERATING_POINT]
     voltages = " ".join(f"v({node})" for node in sorted(set(NETS.values()) - {"0"}))
     control.append(f"print {voltages} v(xfront.vgs) v(xfront.vcm) v(xfront.vth) > model_nodes.txt")
@@ -219,8 +219,7 @@ def operating_deck(env, folder, code, caps, comparator_inputs, capacitance):
         control += [f"noise v({node}) vtest {LINE_SWEEP}", f"setplot noise{2 * index + 1}",
                     f"wrdata line_{name}.dat onoise_spectrum"]
     control.append(".endc")
-    body = harness.includes(env) + harness.static_front(code, detector(capacitance=capacitance)) + control
-    return harness.write_deck(folder, "model_op", "front end operating point and bias-line noise", body)
+    return harness.includes(env) + harness.static_front(code, detector(capacitance=capacitance)) + control
 
 
 def oriented(device, voltages):
@@ -525,7 +524,7 @@ def error_pct(model, transistor):
 
 
 def transistor_enc(env, folder, code):
-    loopgain.run_ngspice(enc.noise_deck(env, folder, code), folder)
+    enc.run_noise(env, folder, code)
     harness.check_operating_point(folder, code, env["SIGNOFF_VDD"])
     total, terms = enc.read_totals(os.path.join(folder, "noise_totals.txt"))
     time, vectors = read_wrdata(os.path.join(folder, "step.dat"), ["v(sh_out)"])
@@ -554,8 +553,11 @@ def model_run(env, folder, code, capacitance=DETECTOR):
     caps = capacitors(netlist)
     temperature = temperature_kelvin()
 
-    loopgain.run_ngspice(operating_deck(env, folder, code, caps, input_capacitors(netlist), capacitance),
-                         folder)
+    comparator_inputs = input_capacitors(netlist)
+    harness.run_with_slower_ramp(
+        folder, "model_op", "front end operating point and bias-line noise",
+        lambda setup: operating_body(env, code, caps, comparator_inputs, capacitance, setup),
+        loopgain.run_ngspice)
     harness.check_operating_point(folder, code, env["SIGNOFF_VDD"])
     voltages = read_values(os.path.join(folder, "model_nodes.txt"))
     values = read_values(os.path.join(folder, "model_values.txt"))

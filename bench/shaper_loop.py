@@ -28,12 +28,13 @@ def main():
             broken = os.path.join(folder, f"cells_amp{index}.spice")
             with open(broken, "w") as handle:
                 handle.write(loopgain.break_lead(netlist, "shaper", instance, node))
-            body = (harness.includes(env, broken) + harness.static_front(CODE, ["Cdet in 0 2p"])
-                    + loopgain.control_lines(PATH, node, f"amp{index}",
-                                                     after_op=harness.OPERATING_POINT,
-                                                     before_op=harness.OPERATING_POINT_SETUP))
-            deck = harness.write_deck(folder, f"amp{index}", f"shaper amplifier {index} loop gain", body)
-            loopgain.run_ngspice(deck, folder)
+            def body_for(setup, broken=broken, node=node, index=index):
+                return (harness.includes(env, broken) + harness.static_front(CODE, ["Cdet in 0 2p"])
+                        + loopgain.control_lines(PATH, node, f"amp{index}",
+                                                 after_op=harness.OPERATING_POINT, before_op=setup))
+
+            harness.run_with_slower_ramp(folder, f"amp{index}", f"shaper amplifier {index} loop gain",
+                                         body_for, loopgain.run_ngspice)
             harness.check_operating_point(folder, CODE, env["SIGNOFF_VDD"])
             frequency, gain = loopgain.loop_gain_from_files(os.path.join(folder, f"amp{index}"))
             margin, crossing = loopgain.worst_margin(frequency, gain)

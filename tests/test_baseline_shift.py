@@ -5,6 +5,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
 import baseline_shift
+import harness
 from measure import MeasureError
 
 
@@ -88,3 +89,77 @@ def test_point_is_read(tmp_path):
     path = tmp_path / "baseline.txt"
     path.write_text("\n".join(f"{name} = {value}" for name, value in point().items()) + "\n")
     assert baseline_shift.read_point(str(path), baseline_shift.probes(DEVICES))["v(out)"] == pytest.approx(0.60)
+
+
+def fake_run(decks, fail_codes, fail_again=False):
+    """A runner that writes each code of the deck, leaves fail_codes empty on the first deck and
+    raises as ngspice does; the second deck writes what it holds unless fail_again."""
+    def run(deck, folder):
+        text = open(deck).read()
+        decks.append(text)
+        first = len(decks) == 1
+        for code in range(baseline_shift.FIRST_CODE, baseline_shift.LAST_CODE + 1):
+            if f"code_{code:02d}/baseline.txt" not in text:
+                continue
+            empty = (first and code in fail_codes) or (not first and fail_again)
+            for name in ("operating_point.txt", "baseline.txt"):
+                with open(os.path.join(folder, f"code_{code:02d}", name), "w") as handle:
+                    handle.write("" if empty else "v(out) = 0.6\n")
+        if (first and fail_codes) or (not first and fail_again):
+            raise MeasureError("ngspice failed")
+    return run
+
+
+def prepared(tmp_path):
+    codes = range(baseline_shift.FIRST_CODE, baseline_shift.LAST_CODE + 1)
+    for code in codes:
+        os.makedirs(tmp_path / f"code_{code:02d}")
+    return codes
+
+
+def test_only_the_failed_code_runs_again_on_the_slower_ramp(tmp_path):
+    codes, decks = prepared(tmp_path), []
+    left = baseline_shift.run_codes(str(tmp_path), ["* front"], codes, 1.08, ["v(out)"],
+                                    fake_run(decks, {24}))
+    assert left == [] and len(decks) == 2
+    assert harness.OPERATING_POINT_SETUP[0] in decks[0]
+    assert harness.OPERATING_POINT_SETUP_SLOW_RAMP[0] in decks[1]
+    assert "code_24/baseline.txt" in decks[1]
+    assert "code_23/baseline.txt" not in decks[1] and "code_25/baseline.txt" not in decks[1]
+
+
+def test_no_second_deck_when_every_code_passes(tmp_path):
+    codes, decks = prepared(tmp_path), []
+    assert baseline_shift.run_codes(str(tmp_path), [], codes, 1.2, ["v(out)"], fake_run(decks, set())) == []
+    assert len(decks) == 1
+
+
+def test_a_failure_that_leaves_every_code_written_is_raised(tmp_path):
+    codes = prepared(tmp_path)
+
+    def run(deck, folder):
+        fake_run([], set())(deck, folder)
+        raise MeasureError("ngspice failed after the last op")
+
+    with pytest.raises(MeasureError):
+        baseline_shift.run_codes(str(tmp_path), [], codes, 1.2, ["v(out)"], run)
+
+
+def test_a_second_failure_is_raised(tmp_path):
+    codes = prepared(tmp_path)
+    with pytest.raises(MeasureError):
+        baseline_shift.run_codes(str(tmp_path), [], codes, 1.2, ["v(out)"],
+                                 fake_run([], {7, 31}, fail_again=True))
+
+
+def test_stale_files_of_an_earlier_run_are_not_taken(tmp_path):
+    codes = prepared(tmp_path)
+    for name in ("operating_point.txt", "baseline.txt"):
+        (tmp_path / "code_10" / name).write_text("v(out) = 0.5\n")
+
+    def run(deck, folder):
+        raise MeasureError("ngspice did not start")
+
+    with pytest.raises(MeasureError):
+        baseline_shift.run_codes(str(tmp_path), [], codes, 1.2, ["v(out)"], run)
+    assert not (tmp_path / "code_10" / "baseline.txt").exists()

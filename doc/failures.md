@@ -201,6 +201,31 @@ meant. The values quoted in the older notes above are the mistaken ones. Every r
 model, so the figures stand. Fix: the comments and the manual give the kit's values, and the tail
 filter is one straight length (b = 0, about 0.3 MOhm and 0.4 us), which the ff_wcs return needed.
 
+**Peaking 18.8 ns with fast devices at -20 C and 1.32 V.** The sign-off corners pair ff devices
+with 85 C only. At ff, bcs passives, 1.32 V and -20 C the channel bench gave 18.8 ns against at
+least 20 ns, with 13.4 mV/fC against 7.5 at the fast corner. About 60 % of the 23 ns peaking came
+from the amplifiers' own delays (the third amplifier's loop alone acted as an 8 ns pole), and
+those delays followed the devices, the temperature and the supply. Two defects had hidden this.
+The third amplifier's 2/2 um NMOS mirror needed 0.84 V of gate at the fast corner, so its pair sat
+in triode at 85 C, which slowed the hot corners and halved their gain. And the constant-gm core,
+which also fed the shaper, lost about 12 % of its current from 1.32 to 1.08 V, and the shaper's
+own mirrors added 18 % more to the third amplifier's tail, which lengthened the slow corner.
+Each attempt was run with a short deck that holds the front end at the corner's calibrated code
+and measures the peaking of a 1 fC charge at seven crossings (about 0.5 ns below the channel
+bench's figure). The ratio of the longest ss to the shortest ff peaking was 1.57 with only the
+mirror mended (fast 17.7 ns), 1.55 with the third stage scaled three times in impedance, and 1.48
+with an ideal current of T/R on the shaper's bias, against 1.47 for the rppd and cap_cmim
+constants alone and 1.5 for the window. Fix: the shaper takes its 10 uA from a cascoded
+constant-gm reference of its own in the bias leaf, its mirror to the third amplifier is cascoded,
+the tails are wider, the third amplifier's mirror is 8/1 um with 12 tail units, and the output
+pole is the gate of a 15/10 um PMOS (about 1.8 pF) behind 3.1 kOhm. Gate oxide spreads by 4 %
+against 10 % for cap_cmim, and it grows with fast devices and a high supply, so that pole narrows
+the spread. R2 and R4 are 11 % shorter. The channel bench gives 24.8, 28.8 and 20.6 ns at tt, slow
+and fast and 21.6 ns at ff, -20 C and 1.32 V, a ratio of 1.40, with 9.4 to 10.5 mV/fC. The ENC
+estimate is 299.8, 276.7 and 323.8 e- (296.9, 275.4 and 360.0 before), and the power at tt 1.93 mW
+(1.87 before). The shaper reference first started only by leakage at the fast corner (4.3 us),
+because its release device watched nbs, which rests near 0.25 V; it now watches the cascode gate.
+
 ## Bias
 
 **vref below 0.5 V.** The first replica of the input device (L = 0.5 um) gave Vgs + 0.15 V of
@@ -343,6 +368,13 @@ falling inj fired on every calibration. Fix: that return applies code 31 like ev
 20 ns on a slow ramp. Each decision kicked the amplifier's outputs, which had not recovered by the
 next clock, whereas the calibration clocks once a trial. Fix: the threshold is bisected over single
 trials timed as in the calibration.
+
+**The baseline bench ran out of time at slow.** With the shaper's own reference, the operating
+point of one code stopped with "timestep too small" on the faster ramp: code 24 at slow, 28 at
+ss_bcs and 7 at ff_wcs. The bench then ran its whole deck again on the slower ramp, and at slow it had not
+finished after 30 minutes. Fix: ngspice goes on past a failed operating point and leaves that
+code's files empty, so only the codes left empty run again on the slower ramp. slow then reads
+0.21 mV, ss_bcs 0.25 mV and ff_wcs 0.26 mV.
 
 ## Channel
 
