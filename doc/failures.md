@@ -757,8 +757,8 @@ the drawn core alone, its bias ports on sources and pz held at the shaper's leve
 current into pz for a charge at the input and for a volt on each port. The weighting function is
 the core's current gain through the shaper, its peak the two charge responses convolved, and each
 bias line and each device on a gate port of its own is referred through that port. The model then
-read 3.2, 2.5 and 4.9 % low at tt, slow and fast, and reads 3.4, 2.6 and 5.9 % low since the
-shaper's tail filter was shortened, which raised the ENC at fast.
+read 3.2, 2.5 and 4.9 % low at tt, slow and fast, and reads 3.5, 2.6 and 4.4 % low with the
+shaper on its own bias reference.
 
 **The induced gate noise was counted twice.** The kit's transistor model carries the induced gate
 noise as its own generator, which reaches the drain in the device bench with the gate on a source.
@@ -769,3 +769,7 @@ and the model uses each for its own term.
 **The core bench's transient took two minutes.** With a 20 ps step over 700 ns on the extracted core
 the impulse response alone took 114 s at tt. Fix: the test charge comes 20 ns into the run and the
 step is 100 ps; the response is resampled to 50 ps for the convolution.
+
+**The model curves had no power-on block.** The configuration of `make model-curves` listed the
+blocks from before the power-on block was added, so ngspice found no por subcircuit and the run
+failed at every corner. Fix: the list names por.
