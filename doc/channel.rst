@@ -34,9 +34,8 @@ Blocks
        pole-zero cancellation and two poles, output pole
    * - bias
      - code4..code0 ipre ish ifb vref vcm vth vdd vss
-     - constant-gm core with start-up and 10 uA to the preamplifier, a cascoded constant-gm
-       reference with start-up and 10 uA to the shaper, vref from a replica of the input device,
-       vcm, vth, and the feedback-current DAC
+     - constant-gm reference with start-up, 10 uA to the preamplifier and the shaper, vref from
+       a replica of the input device, vcm, vth, and the feedback-current DAC
    * - inject
      - inj vcal top vdd vss
      - Cinj = 20 fF cap_cmim to the input, its plate switched between vcal and vss
@@ -166,35 +165,26 @@ Shaper
 The pole-zero current from pz, which is N = 8 times the input current, is integrated on C1 in the
 first stage. Its leak R1 C1 is slow (about 100 ns), so R1 adds little parallel noise. A follower
 buffers that node, and a capacitive differentiator with gain C3/C4 = 4 cancels the slow pole with
-Rpz C3, adds the two shaping poles and inverts the pulse. An output pole of about 5.5 ns
-band-limits the last amplifier's noise. The shaping constants R2 C3 and R4 C4 are 5.2 and 5.5 ns
-at typical. The rise of the first stage and the closed loops of the amplifiers make up the rest of
-the 25 ns peaking.
-
-The kit's rppd and cap_cmim spread the RC constants by a factor of 1.47 from the fast to the slow
-passives, almost the 1.5 of the 20 to 30 ns window, so the peaking holds only if the amplifiers'
-delays follow the RC and no more. Two choices serve that. The amplifiers take their gm from a
-constant-gm reference of their own (see Bias), so their delays scale with the rppd and do not
-move with the supply or the temperature. The output pole's capacitor is the gate of a 15/10 um
-PMOS, about 1.8 pF, whose oxide spreads by 4 % where cap_cmim spreads by 10 %. Its capacitance
-also grows with fast devices and a high supply, where the amplifiers are fastest. The peaking
-moves by a factor of 1.40 from the fast to the slow corner, and lies within 20.6 and 28.8 ns at
-every crossing of the supply and temperature ranges with each process and its own passives
-(doc/crossings.rst). The PMOS's well and sources sit on vdd, so supply ripple above the output
-pole's corner, about 30 MHz, reaches sh_out.
+Rpz C3, adds the two shaping poles and inverts the pulse. An output pole of about 2.5 ns (1 pF)
+band-limits the last amplifier's noise. The shaping constants R2 C3 and R4 C4 are 5.8 and 6.2 ns at
+typical. The rise of the first stage (about 4 ns to half height) and the closed loop of the third
+amplifier, at a noise gain of 5, make up the rest of the 23 ns peaking. The third amplifier's loop
+crosses over at 19 MHz at typical, 16 MHz at slow and 11 MHz at fast, so its delay offsets part of
+the RC's spread. The peaking moves by a factor of 1.41 from the fast to the slow corner, against
+1.46 for the RC alone and 1.5 for the 20 to 30 ns window. A faster third amplifier would shorten
+the peaking but widen that factor.
 
 The first stage holds its virtual ground, and so pz, at vgs from the preamplifier, through an
 rppd and cap_cmim filter. The first two amplifiers have NMOS input pairs, because a PMOS pair
 with its tail has no room at that level with a 1.08 V supply. A 100 nA sink on the input lifts
 out1 about 90 mV above the virtual ground, which keeps the first stage's pair in saturation over
 the 0.2 V swing of a 10 fC pulse at the fast corner. The third amplifier is PMOS-input and works
-at vcm. Its 8/1 um NMOS mirror leaves the pair's drains about 0.3 V of room at 85 C. The noise of
-its tail current reaches the output through the pair's imbalance, so its tail gate has an rppd and
-cap_cmim filter. Its virtual ground lags during a 10 fC pulse and its tail follows, so it takes
-vcm through a filter of its own (about 200 kOhm and 1.2 pF). The swing then stays off the vcm
-line that the comparator and the threshold tap share. All amplifiers are five-transistor stages
-biased from the 10 uA on ibias. The mirror from ibias to the third amplifier's tail is cascoded
-from vgs, so its drain does not follow the supply.
+at vcm. Its pair runs about 8 % apart at the fast corner, so the noise of its tail current reaches
+the output, and its tail gate has an rppd and cap_cmim filter of about 0.4 us. Its virtual ground
+lags by 40 to 60 mV during a 10 fC pulse and its tail follows, so it takes vcm through a filter
+of its own (about 200 kOhm and 1.2 pF). The swing then stays off the vcm line that the comparator
+and the threshold tap share. All amplifiers are five-transistor stages biased from the 10 uA on
+ibias.
 
 The first stage's swing sets the linear range. At tt and 2 pF the peak stays within 1 % of the
 line through the small charges up to 7 fC and is 3 % low at 10 fC; above about 15 fC the first
@@ -204,12 +194,7 @@ After 50 fC the output is back within 1 % of the 10 fC peak in 415 ns.
 Bias
 ----
 
-A constant-gm core with a start-up circuit sets the currents of the preamplifier, the references
-and the DAC. A second constant-gm reference, with cascodes on both branches and 2.5 uA in each,
-gives the shaper its 10 uA. Its devices sit near weak inversion, so the shaper's pairs keep a gm
-that scales with the rppd, and the cascodes hold its current within 4 % from 1.08 to 1.32 V,
-where the main core moves by 12 %. Its start-up pulls the reference's PMOS gate down until the
-cascode gate, two gate-source drops high, turns the kick off. vref is the Vgs of a replica of the
+A constant-gm core with a start-up circuit sets the currents. vref is the Vgs of a replica of the
 input device at the same current density, shifted by an IR drop and buffered, which keeps 0.11 to
 0.21 V across Mf. The vref follower runs a 24 uA tail, because If leaves vref through Mr and the
 follower's gm sets how far the baseline moves with the code. vcm is a divider at 0.66 of vref,
@@ -715,49 +700,49 @@ code, and enc_error_pct is the magnitude of the difference over the transistor f
      - slow
      - fast
    * - input device: thermal, gate-induced, correlation, flicker
-     - 80, 50, 16, 40
-     - 78, 49, 16, 36
-     - 85, 51, 17, 46
+     - 84, 52, 17, 40
+     - 79, 50, 16, 36
+     - 87, 52, 18, 46
    * - Mf, input sink, copies with their sinks
-     - 130, 60, 50
-     - 125, 58, 49
-     - 137, 62, 53
+     - 125, 57, 49
+     - 125, 58, 48
+     - 144, 64, 56
    * - folding source, output sink
-     - 112, 44
-     - 109, 43
-     - 115, 47
+     - 117, 47
+     - 111, 44
+     - 118, 48
    * - input, PMOS and NMOS cascodes
-     - 17, 12, 3
-     - 14, 13, 2
-     - 19, 11, 3
+     - 17, 13, 3
+     - 15, 13, 2
+     - 20, 12, 3
    * - gate line, ifsink, bpfilt, sinkgate
-     - 118, 14, 32, 12
-     - 96, 13, 27, 10
-     - 128, 14, 35, 14
+     - 122, 13, 31, 11
+     - 98, 13, 27, 10
+     - 128, 15, 35, 14
    * - cascode gate lines (vbcfilt, vbpcfilt, vbncfilt)
-     - 11, 18, 13
-     - 10, 16, 11
-     - 14, 19, 15
+     - 10, 16, 12
+     - 8, 15, 11
+     - 13, 19, 15
    * - shaper, and its vgs, vcm and bias pins
-     - 107; 10, 76, 44
-     - 101; 6, 66, 43
-     - 116; 10, 88, 46
+     - 104; 9, 65, 36
+     - 99; 6, 61, 37
+     - 160; 10, 45, 104
    * - F\ :sub:`v`, F\ :sub:`i`, t\ :sub:`p` (ns)
-     - 1.079, 0.499, 24.5
-     - 1.083, 0.490, 28.6
-     - 1.079, 0.505, 21.0
+     - 1.123, 0.490, 23.1
+     - 1.122, 0.484, 28.6
+     - 1.148, 0.540, 21.4
    * - model ENC
-     - 289.5
-     - 269.5
-     - 309.6
+     - 287.0
+     - 268.4
+     - 338.7
    * - transistor ENC
-     - 299.8
-     - 276.7
-     - 323.8
+     - 297.0
+     - 275.5
+     - 360.0
    * - enc_error_pct
-     - 3.5
+     - 3.4
      - 2.6
-     - 4.4
+     - 5.9
 
 The model is low at every corner. The transistor run has no correlation between the kit model's
 noise generators, while the model adds the correlation term; the bias lines are summed in
@@ -786,10 +771,10 @@ above. tau_f is C\ :sub:`f` over Mf's small-signal gm.
      - 8; 9 / 7
      - 14; 16 / 13
      - 5; 6 / 4
-   * - tau_f: measured at the transistors' code, and the model's at its own code (ns)
-     - 85.5, 95.2
-     - 91.2, 115.7
-     - 74.8, 84.0
+   * - tau_f at the transistors' code: measured, model (ns)
+     - 85.4, 86.0
+     - 91.1, 97.1
+     - 74.6, 72.3
 
 The model's codes are one to three codes below the calibration's. The model takes the threshold
 from the resistor tap (16.4 mV at tt) where the comparator bench finds 15.4 mV, starts the decay

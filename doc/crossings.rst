@@ -3,13 +3,16 @@ Crossing runs
 
 The sign-off corners pair slow devices with the low supply, the cold end and wcs passives, and
 fast devices with the high supply, the hot end and bcs passives. The specification's ranges also
-allow the crossings below. ``make crossings`` (``bench/crossings.toml``, which adds these corners
-to the channel configuration) runs the channel bench at all eleven, and each block's shortest
-bench at the first four. The preamplifier core is simulated as extracted from its layout and the
-other blocks from their schematics, with no mismatch samples. The figures are from one run of
-each part of that target on the design with the shaper's own bias reference and the PMOS gate as
-its output pole. These runs are outside CI; CI runs the fast corner at -20 C in the row
-peaking_time_fast_cold of the channel configuration.
+allow the crossings below, and each block's shortest bench was run once at each of them with
+``make crossings`` (``bench/crossings.toml``, which adds these corners to the channel
+configuration). The preamplifier core is simulated as extracted from its layout and the other
+blocks from their schematics. The figures are from one run of that target on the design with the
+input precharge and the shortened shaper tail filter, with no mismatch samples. These runs are
+outside CI. The target now also runs the channel bench at the seven other crossings of the supply
+and temperature ranges (``SUPPLY_CROSSINGS`` in the Makefile); those runs have not been made on
+this design, apart from typical_cold_high (tt, 1.32 V, -20 C), where the peaking reads 22.8 ns
+and the trial baseline 5.99 mV. The row peaking_time_fast_cold in the channel configuration runs
+the fast corner at -20 C in CI, where the peaking reads 18.8 ns and stands in ``signoff/pending``.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -40,155 +43,66 @@ peaking_time_fast_cold of the channel configuration.
      - 1.32
      - 85
      - wcs
-   * - fast_cold_low
-     - ff
-     - 1.08
-     - -20
-     - bcs
-   * - slow_hot_low
-     - ss
-     - 1.08
-     - 85
-     - wcs
-   * - slow_hot_high
-     - ss
-     - 1.32
-     - 85
-     - wcs
-   * - typical_cold_low, typical_cold_high
-     - tt
-     - 1.08, 1.32
-     - -20
-     - typical
-   * - typical_hot_low, typical_hot_high
-     - tt
-     - 1.08, 1.32
-     - 85
-     - typical
 
-.. list-table:: Channel bench (limits: code 4 to 27, tau_f 50 to 250 ns, peaking 20 to 30 ns, gain 5 to 40 mV/fC, return at most 1 %, step ratio at least 0.95, trial baseline at most 2 mV, vcm excursion at most 1 mV)
+.. list-table:: Channel bench
    :header-rows: 1
-   :widths: 19 7 9 9 9 9 9 9 10 10
-   * - Crossing
-     - code
-     - tau_f (ns)
-     - peaking (ns)
-     - gain (mV/fC)
-     - return (%)
-     - power (mW)
-     - step ratio
-     - trial baseline (mV)
-     - vcm excursion (mV)
-   * - slow_cold_high
+   :widths: 28 18 18 18 18
+
+   * - Figure (limit)
+     - slow_cold_high
+     - fast_hot_low
+     - ss_bcs
+     - ff_wcs
+   * - calibrated code (4 to 27)
      - 13
-     - 98.1
-     - 27.3
-     - 10.7
-     - 0.21
-     - 1.61
-     - **0.90**
-     - **4.96**
-     - 0.07
-   * - fast_hot_low
      - 8
-     - 68.3
-     - 21.7
-     - 8.4
-     - 0.39
-     - 2.35
-     - **0.87**
-     - **4.23**
-     - 0.05
-   * - ss_bcs
      - 10
-     - 103.1
-     - 22.0
-     - 10.1
-     - 0.01
-     - 1.34
-     - **0.86**
-     - **2.70**
-     - 0.09
-   * - ff_wcs
      - 10
-     - 69.9
-     - 27.1
-     - 9.3
-     - 0.33
-     - 2.66
-     - **0.94**
-     - 1.14
-     - 0.04
-   * - fast_cold_low
-     - 6
-     - 79.9
-     - 22.5
-     - 9.8
-     - 0.08
-     - 1.59
-     - **0.85**
-     - **2.27**
-     - 0.09
-   * - slow_hot_low
-     - 19
-     - 70.4
-     - 27.7
-     - 8.8
-     - 0.25
-     - 1.63
-     - **0.90**
-     - 1.00
-     - 0.04
-   * - slow_hot_high
-     - 14
-     - 82.0
+   * - tau_f (50 to 250 ns)
+     - 97.8
+     - 68.2
+     - 103.6
+     - 69.8
+   * - peaking (20 to 30 ns)
+     - 26.3
+     - 22.2
+     - 21.1
      - 26.8
-     - 9.8
-     - 0.16
-     - 2.38
-     - **0.93**
-     - **4.88**
-     - 0.04
-   * - typical_cold_low
-     - 9
-     - 94.1
-     - 25.6
-     - 9.9
-     - 0.01
-     - 1.30
-     - **0.86**
-     - 1.81
-     - 0.08
-   * - typical_cold_high
-     - 8
-     - 92.5
-     - 24.6
-     - 10.6
-     - 0.04
-     - 1.93
-     - **0.87**
-     - **5.99**
-     - 0.08
-   * - typical_hot_low
-     - 12
-     - 72.7
-     - 24.9
-     - 8.7
-     - 0.36
-     - 1.95
-     - **0.88**
-     - **2.24**
-     - 0.04
-   * - typical_hot_high
-     - 9
-     - 78.5
-     - 23.7
-     - 9.7
-     - 0.27
-     - 2.82
-     - **0.92**
-     - 1.24
+   * - gain (5 to 40 mV/fC)
+     - 12.3
+     - 6.9
+     - 11.2
+     - 8.5
+   * - return (at most 1 %)
+     - 0.15
+     - 0.46
      - 0.05
+     - 0.39
+   * - calibration cycles (at most 64)
+     - 63
+     - 63
+     - 63
+     - 63
+   * - power (mW)
+     - 1.55
+     - 2.25
+     - 1.28
+     - 2.58
+   * - calibration step ratio (at least 0.95)
+     - **0.90**
+     - **0.87**
+     - **0.86**
+     - **0.94**
+   * - trial baseline (at most 2 mV)
+     - **5.0**
+     - **4.2**
+     - **2.8**
+     - 1.2
+   * - vcm excursion (at most 1 mV)
+     - 0.15
+     - 0.38
+     - 0.19
+     - 0.27
 
 .. list-table:: Block benches
    :header-rows: 1
@@ -200,35 +114,35 @@ peaking_time_fast_cold of the channel configuration.
      - ss_bcs
      - ff_wcs
    * - preamplifier phase margin, worst of 0 to 5 pF (at least 55 deg)
-     - 90.0
-     - 97.0
-     - 101.8
-     - 85.4
+     - 88.5
+     - 96.4
+     - 98.7
+     - 85.8
    * - shaper amplifiers, worst phase margin (at least 55 deg)
-     - 110.8
-     - 111.2
-     - 112.0
-     - 110.6
+     - 107.5
+     - 106.2
+     - 106.3
+     - 104.1
    * - replica loop phase margin (at least 55 deg)
      - 74.7
-     - 65.1
+     - 65.0
      - 73.7
      - 68.0
    * - vref and vcm followers, worst phase margin (at least 55 deg)
-     - 71.8
-     - 73.8
-     - 71.1
-     - 74.2
+     - 71.0
+     - 71.9
+     - 70.2
+     - 72.6
    * - bias start-up (at most 2 us)
-     - 1.95
-     - 1.40
-     - 1.89
-     - 1.57
+     - 1.72
+     - 1.32
+     - 1.69
+     - 1.61
    * - baseline shift over the codes (at most 2 mV)
-     - 0.27
-     - 0.80
-     - 0.25
-     - 0.26
+     - 0.28
+     - 0.93
+     - 0.28
+     - 0.36
    * - comparator threshold (13 to 17 mV)
      - 15.2
      - 15.3
@@ -240,18 +154,14 @@ peaking_time_fast_cold of the channel configuration.
      - 4.7
      - 2.9
 
-Each block bench meets its limit at the four crossings where it ran, and the channel calibrates
-in 63 cycles at all eleven. The
-peaking lies within 21.7 and 27.7 ns. The power row bounds only the typical corner, so the figures
-above 2 mW at the hot crossings are recorded, not judged. Two rows miss at some crossings and stand
-in ``signoff/pending``: the trial baselines miss at seven crossings for the cause given under the
-row trial_baseline, and the calibration step ratio misses at all eleven for the cause given under
-calibration_step_ratio, as it does at the sign-off corners. At typical_cold_high, the crossing
-with the largest trial baseline, the design before the shaper's own reference read the same
-5.99 mV (channel bench, one run).
+Every block works at every crossing, and the channel calibrates at each. The power row bounds
+only the typical corner, so the 2.25 and 2.58 mW at the fast-device crossings are recorded, not
+judged. Two rows miss at some crossings and stand in ``signoff/pending``: the trial baselines miss at three crossings for the
+cause given under the row trial_baseline, and the calibration step ratio misses at all four for
+the cause given under calibration_step_ratio, as it does at the sign-off corners.
 
-The row peaking_time_fast_cold, which is set at -20 C, makes the target repeat each hot crossing
-at -20 C. The one pairing among those repeats that the table lacks, ff devices with wcs passives
-at 1.32 V and -20 C, reads code 7, 27.6 ns, 10.3 mV/fC, a return of 0.06 %, a step ratio of 0.89
-and a trial baseline of 4.79 mV. The repeats of the other hot crossings were stopped once the
-table's runs had ended, since each of them is a cold crossing above or the slow corner.
+The return at ff_wcs first read 1.54 %, because the tail filter of the third shaper amplifier
+still settled at the 10 fC pulse and moved the shaper's baseline by 1.7 mV/us. The filter is now
+about 0.4 us. Before the input precharge, the bias start-up at slow_cold_high took 2.37 us, set by
+the preamplifier output at code 31, and the output at code 0 was still slewing up from 0.13 V at a
+few nA at the end of the 8 us run; the calibration step ratio read 1.17 there.

@@ -236,11 +236,6 @@ and by reading every netlist. Each finding below is fixed at its cause or stands
      - A gm/ID table of sg13_lv_pmos and a delay table of the injection plate's driver at three
        corners, each with its generator (``make tables``).
      - tests of the table generators
-   * - C14
-     - Peaking 18.8 ns at ff, bcs, 1.32 V, -20 C; no corner paired fast devices with cold.
-     - blocks peaking_time
-     - Shaper on its own cascoded constant-gm reference; output pole on a PMOS gate.
-     - row peaking_time_fast_cold; ``make crossings``
 
 Review of the revised design
 ----------------------------

@@ -22,32 +22,9 @@ xsup st vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1
 xsdown st nb vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 xskick pg st vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 
-* output mirror, 10 ua
+* output mirrors, 10 ua each
 xmpre ipre pg vdd vdd sg13_lv_pmos w=10u l=2u ng=5
-
-* shaper reference, constant-gm with cascodes, 2.5 ua a branch
-* the shaper's amplifiers take their gm from it, so their delays follow the rppd and stay put
-* over the supply. the main core loses about 12 % of its current from 1.32 to 1.08 v, which
-* slowed the shaper at the slow corner. the 2 um devices sit near weak inversion, so the
-* current runs close to t/r
-xmn1s nbs nbs vss vss sg13_lv_nmos w=4u l=2u ng=1
-xmc1s nbc nbc nbs vss sg13_lv_nmos w=4u l=2u ng=1
-xmn2s csd nbs rss vss sg13_lv_nmos w=16u l=2u ng=2
-xmc2s pgs nbc csd vss sg13_lv_nmos w=4u l=2u ng=1
-xrss rss vss vss rppd w=0.5u l=56u b=0
-xmp1s nbc pgs vdd vdd sg13_lv_pmos w=16u l=2u ng=2
-xmp2s pgs pgs vdd vdd sg13_lv_pmos w=16u l=2u ng=2
-xwirepgs pgs vss cparasitic c=20f
-
-* start-up of the shaper reference
-* the release device watches the cascode gate, which rests at two gate-source drops. nbs alone
-* rests near 0.25 v, too close to threshold to tell a running core from a dead one at 85 c
-xsups sts vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1
-xsdowns sts nbc vss vss sg13_lv_nmos w=1u l=0.5u ng=1
-xskicks pgs sts vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-
-* shaper output, 10 ua
-xmsh ish pgs vdd vdd sg13_lv_pmos w=16u l=2u ng=2 m=4
+xmsh ish pg vdd vdd sg13_lv_pmos w=10u l=2u ng=5
 
 * input replica, 2u/0.13u at 4 ua, scaled 1/225 from 450u/0.13u at 0.9 ma
 xmrepsrc vrefraw pg vdd vdd sg13_lv_pmos w=4u l=2u ng=2

@@ -202,29 +202,37 @@ model, so the figures stand. Fix: the comments and the manual give the kit's val
 filter is one straight length (b = 0, about 0.3 MOhm and 0.4 us), which the ff_wcs return needed.
 
 **Peaking 18.8 ns with fast devices at -20 C and 1.32 V.** The sign-off corners pair ff devices
-with 85 C only. At ff, bcs passives, 1.32 V and -20 C the channel bench gave 18.8 ns against at
-least 20 ns, with 13.4 mV/fC against 7.5 at the fast corner. About 60 % of the 23 ns peaking came
-from the amplifiers' own delays (the third amplifier's loop alone acted as an 8 ns pole), and
-those delays followed the devices, the temperature and the supply. Two defects had hidden this.
-The third amplifier's 2/2 um NMOS mirror needed 0.84 V of gate at the fast corner, so its pair sat
-in triode at 85 C, which slowed the hot corners and halved their gain. And the constant-gm core,
-which also fed the shaper, lost about 12 % of its current from 1.32 to 1.08 V, and the shaper's
-own mirrors added 18 % more to the third amplifier's tail, which lengthened the slow corner.
-Each attempt was run with a short deck that holds the front end at the corner's calibrated code
-and measures the peaking of a 1 fC charge at seven crossings (about 0.5 ns below the channel
+with 85 C only. At ff, bcs passives, 1.32 V and -20 C the channel bench gives 18.8 ns against at
+least 20 ns, with 13.4 mV/fC against 7.5 at the fast corner. About 60 % of the 23 ns peaking comes
+from the amplifiers' own delays (the third amplifier's loop alone acts as an 8 ns pole), and those
+delays follow the devices, the temperature and the supply. Two defects hide this. The third
+amplifier's 2/2 um NMOS mirror needs 0.84 V of gate at the fast corner, so its pair sits in triode
+at 85 C, which slows the hot corners and halves their gain. And the constant-gm core, which also
+feeds the shaper, loses about 12 % of its current from 1.32 to 1.08 V, and the shaper's own
+mirrors add 18 % more to the third amplifier's tail, which lengthens the slow corner. The first
+three attempts were run with a short deck that holds the front end at the corner's calibrated
+code and measures the peaking of a 1 fC charge at seven crossings (about 0.5 ns below the channel
 bench's figure). The ratio of the longest ss to the shortest ff peaking was 1.57 with only the
 mirror mended (fast 17.7 ns), 1.55 with the third stage scaled three times in impedance, and 1.48
 with an ideal current of T/R on the shaper's bias, against 1.47 for the rppd and cap_cmim
-constants alone and 1.5 for the window. Fix: the shaper takes its 10 uA from a cascoded
-constant-gm reference of its own in the bias leaf, its mirror to the third amplifier is cascoded,
-the tails are wider, the third amplifier's mirror is 8/1 um with 12 tail units, and the output
-pole is the gate of a 15/10 um PMOS (about 1.8 pF) behind 3.1 kOhm. Gate oxide spreads by 4 %
-against 10 % for cap_cmim, and it grows with fast devices and a high supply, so that pole narrows
-the spread. R2 and R4 are 11 % shorter. The channel bench gives 24.8, 28.8 and 20.6 ns at tt, slow
-and fast and 21.6 ns at ff, -20 C and 1.32 V, a ratio of 1.40, with 9.4 to 10.5 mV/fC. The ENC
-estimate is 299.8, 276.7 and 323.8 e- (296.9, 275.4 and 360.0 before), and the power at tt 1.93 mW
-(1.87 before). The shaper reference first started only by leakage at the fast corner (4.3 us),
-because its release device watched nbs, which rests near 0.25 V; it now watches the cascode gate.
+constants alone and 1.5 for the window.
+
+The fourth attempt gave the shaper its 10 uA from a cascoded constant-gm reference of its own in
+the bias leaf, cascoded its mirror to the third amplifier, widened the tails, made the third
+amplifier's mirror 8/1 um with 12 tail units, put the output pole on the gate of a 15/10 um PMOS
+(about 1.8 pF, whose oxide spreads by 4 % against 10 % for cap_cmim) behind 3.1 kOhm, and
+shortened R2 and R4 by 11 %. The channel bench gave 24.8, 28.8 and 20.6 ns at tt, slow and fast,
+21.6 ns at ff, -20 C and 1.32 V, and 21.7 to 27.7 ns at eleven crossings of supply and
+temperature; the ENC estimate read 299.8, 276.7 and 323.8 e- and the power at tt 1.93 mW. In its
+clean-clone CI run ngspice stopped with "timestep too small" in three runs, each at the edge of a
+latch: the power-on block's ready latch in startup_ramp at slow (10.62 us, trouble with node vdd),
+and the comparator's SR latch in mismatch sample 4 of the channel bench at tt (5.155 us). Both
+stops repeat in a run of the saved deck, and both runs pass with the output pole back on a
+cap_cmim. Estimated wire loads of 2 fF on the latch nodes let both pass but stopped startup_ramp
+at tt, and chgtol = 1e-16 let them pass but slowed a channel run by a third. Not kept, since
+ramp_bias_startup, ready_after_ramp and baseline_return_mismatch had no value; its sources stand
+on the branch shaper-own-reference. Not fixed yet: the row peaking_time_fast_cold stays in the
+pending list.
 
 ## Bias
 
@@ -369,12 +377,12 @@ falling inj fired on every calibration. Fix: that return applies code 31 like ev
 next clock, whereas the calibration clocks once a trial. Fix: the threshold is bisected over single
 trials timed as in the calibration.
 
-**The baseline bench ran out of time at slow.** With the shaper's own reference, the operating
-point of one code stopped with "timestep too small" on the faster ramp: code 24 at slow, 28 at
-ss_bcs and 7 at ff_wcs. The bench then ran its whole deck again on the slower ramp, and at slow it had not
-finished after 30 minutes. Fix: ngspice goes on past a failed operating point and leaves that
-code's files empty, so only the codes left empty run again on the slower ramp. slow then reads
-0.21 mV, ss_bcs 0.25 mV and ff_wcs 0.26 mV.
+**The baseline bench ran out of time at slow.** With the shaper's own reference (the fourth attempt
+under Shaper), the operating point of one code stopped with "timestep too small" on the faster ramp:
+code 24 at slow, 28 at ss_bcs and 7 at ff_wcs. The bench then ran its whole deck again on the slower
+ramp, and at slow it had not finished after 30 minutes. Fix: ngspice goes on past a failed operating
+point and leaves that code's files empty, so only the codes left empty run again on the slower ramp.
+slow then read 0.21 mV, ss_bcs 0.25 mV and ff_wcs 0.26 mV with that shaper.
 
 ## Channel
 
@@ -757,8 +765,8 @@ the drawn core alone, its bias ports on sources and pz held at the shaper's leve
 current into pz for a charge at the input and for a volt on each port. The weighting function is
 the core's current gain through the shaper, its peak the two charge responses convolved, and each
 bias line and each device on a gate port of its own is referred through that port. The model then
-read 3.2, 2.5 and 4.9 % low at tt, slow and fast, and reads 3.5, 2.6 and 4.4 % low with the
-shaper on its own bias reference.
+read 3.2, 2.5 and 4.9 % low at tt, slow and fast, and reads 3.4, 2.6 and 5.9 % low since the
+shaper's tail filter was shortened, which raised the ENC at fast.
 
 **The induced gate noise was counted twice.** The kit's transistor model carries the induced gate
 noise as its own generator, which reaches the drain in the device bench with the gate on a source.
@@ -772,4 +780,5 @@ step is 100 ps; the response is resampled to 50 ps for the convolution.
 
 **The model curves had no power-on block.** The configuration of `make model-curves` listed the
 blocks from before the power-on block was added, so ngspice found no por subcircuit and the run
-failed at every corner. Fix: the list names por.
+failed at every corner. Fix: the list names por. The run then had not finished after 30 minutes
+at any corner, since it makes six model runs a corner; the bench now sets minutes = 40.
