@@ -70,15 +70,19 @@ Pins of the channel
      - detector, 2 pF nominal
    * - sh_out
      - output
-     - shaped pulse, positive-going, baseline near vcm
+     - shaped pulse, positive-going, baseline near vcm; the node of the 1 pF output pole itself,
+       so a load lengthens the peaking (at slow 29.4 ns with 100 fF and 31.8 ns with 0.5 pF,
+       against 28.9 ns unloaded)
    * - clk
      - input
      - 10 MHz calibration clock
    * - rst_n
      - input
-     - asynchronous reset of the calibration; may be tied high or rise with the supply on ramps
-       faster than 50 mV/us, because the power-on block then holds the controller until the
-       channel is ready; on slower ramps it is released once vdd is at least 1.08 V
+     - asynchronous reset of the calibration; may be tied high or rise with the supply on the
+       1 us and 10 us ramps run in CI, because the power-on block then holds the controller
+       until the channel is ready; on a 20 us ramp at tt and fast the controller was released
+       during the ramp and the calibration ended with fail, so after a ramp longer than 10 us
+       rst_n is released once vdd is at least 1.08 V
    * - vcal
      - input
      - 1.00 V; the calibration charge is Cinj times vcal
@@ -260,7 +264,7 @@ Power-on and ready
 ------------------
 
 The power-on block ``por`` decides start-up from conditions on the circuit, never from a time
-constant on the supply, so it serves a supply ramp of any length. It is built from sg13_lv devices
+constant on the supply. It is built from sg13_lv devices
 biased by copies of the bias core's current, and has four outputs.
 
 .. list-table::
@@ -285,7 +289,11 @@ biased by copies of the bias core's current, and has four outputs.
        by more than about 40 to 70 mV since the controller's release.
 
 The supply slope is read as the current of a 1 pF cap_cmim from vdd into a diode, against
-about 50 nA, so a supply rising faster than about 50 mV/us holds ready low. The diode clears
+about 50 nA, which was sized to hold ready low while the supply rises faster than about
+50 mV/us. It held ready low to the end of the 1 us and 10 us ramps at every corner and of a 15 us
+ramp at tt, but on a 20 us ramp (60 mV/us at tt, 66 mV/us at fast) the controller was released
+during the ramp, at 0.94 V at tt and 0.88 V at fast (early_reset with only its ramp changed, one
+run each). The diode clears
 within about 0.7 us of the end of a ramp. The filter check is a gross one: a filter left near
 ground by a bypass that ended too early fails it, while the few tens of mV that the end of a ramp
 leaves on the input cascode's filter, which move the baseline by a fraction of a mV, pass.
@@ -327,14 +335,15 @@ output has recovered from the previous charge, and a single low sample raises fa
 comparator sees only the change of its input since its reset, so an output parked at a rail would
 otherwise pass every trial and give a valid-looking code. The check costs no clock cycle.
 
-The calibration starts at the first rising clock edge after both rst_n and ready are high. On a
-supply ramp faster than about 50 mV/us, start-up needs nothing from the user: rst_n may be tied
-high or driven from the supply. On a slower ramp the level detector alone releases the
-controller, below the supply range (0.86 to 1.0 V), and a calibration during which the supply
+The calibration starts at the first rising clock edge after both rst_n and ready are high. On
+the 1 us and 10 us ramps run in CI, start-up needs nothing from the user: rst_n may be tied high
+or driven from the supply. On the 20 us ramps above the first calibration ended with fail at tt
+and fast. On slower ramps the level detector alone releases the controller, below the supply
+range (0.86 to 1.0 V), and a calibration during which the supply
 rises by more than about 40 to 70 mV ends with fail (see the 100 us record below). On a ramp so slow
 that the supply moves less than that during the 6.3 us of a calibration, the code is valid for
-the supply at the release only, so after a slow ramp rst_n is pulsed low once the supply is at
-its level. The start-up benches give the
+the supply at the release only, so after a ramp longer than 10 us rst_n is pulsed low once the
+supply is at its level. The start-up benches give the
 following figures, each from one ``signoff sim`` run of its bench at that corner on this design
 (schematic blocks with the extracted preamplifier core).
 

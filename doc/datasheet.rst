@@ -44,14 +44,19 @@ Pins
      - detector, 2 pF nominal, electrons
    * - sh_out
      - output
-     - shaped pulse, positive-going, baseline near vcm (about 0.4 V)
+     - shaped pulse, positive-going, baseline near vcm (about 0.4 V); the characteristics are
+       for sh_out unloaded, and a load lengthens the peaking: at the slow corner 100 fF gave
+       29.4 ns and 0.5 pF 31.8 ns, above the 30 ns limit
    * - clk
      - input
      - 10 MHz calibration clock
    * - rst_n
      - input
-     - asynchronous reset of the calibration; it may be tied high or driven from the supply, and
-       a calibration that ends with fail is repeated by pulsing it low
+     - asynchronous reset of the calibration; on the 1 us and 10 us supply ramps run in CI it may
+       be tied high or driven from the supply, while on a 20 us ramp at tt and fast the
+       controller was released during the ramp and the calibration ended with fail, so after a
+       ramp longer than 10 us it is pulsed low once the supply is at its level; a calibration
+       that ends with fail is repeated by pulsing it low
    * - vcal
      - input
      - 1.00 V; the calibration charge is 20 fF times vcal
@@ -106,17 +111,22 @@ Start-up
 
 An on-chip power-on block holds the controller in reset until the supply is up, the bias runs,
 the supply no longer rises fast and the bias filters have reached their sources. The calibration
-starts at the first clock edge after both this ready condition and rst_n are high. The controller
-is held while the supply rises faster than about 50 mV/us, and on such a ramp ready follows
-within about 0.7 us of its end, so rst_n may be tied high or driven from the supply.
+starts at the first clock edge after both this ready condition and rst_n are high. On the 1 us
+and 10 us ramps run in CI at every corner, ready follows the end of the ramp (by at most about
+0.7 us), so rst_n may be tied high or driven from the supply; a 15 us ramp at tt was held the same
+way. On a 20 us ramp (60 mV/us at tt, 66 mV/us at fast), with rst_n driven from the supply, the
+controller was released during the ramp, at 0.94 V at tt and 0.88 V at fast, and the first
+calibration ended with fail at both corners (the early_reset bench with only its ramp changed,
+one run each). After a ramp longer than 10 us, rst_n is pulsed low once the supply is at its
+level.
 
-On a slower ramp ready comes before the end of the ramp, once the supply is above 0.86 to 1.0 V
-(fast to slow). The calibrated code depends on the supply at which the calibration runs, by about
+On such slower ramps ready comes before the end of the ramp, once the supply is above 0.86 to
+1.0 V (fast to slow). The calibrated code depends on the supply at which the calibration runs, by about
 one code for 50 mV, so the power-on block holds the supply level from the controller's release
 and raises fail at done when the supply has risen by more than about 40 to 70 mV during the
 calibration. On the 100 us ramps of the record this raised fail at slow, but not at tt and fast,
 where the first calibration kept a wrong code with fail low. A calibration is valid for the
-supply that it ran at: after a ramp slower than 50 mV/us, or when the supply is moved, rst_n is
+supply that it ran at: after a ramp longer than 10 us, or when the supply is moved, rst_n is
 pulsed low once the supply is at its level. Ramps of 1 us and 10 us are
 run at every corner in CI, and of 100 us in a record outside it (``make ramp-record``); the
 figures are in the reference manual.
@@ -139,6 +149,13 @@ comparator sleeps. fail rises when every search trial failed, when none failed, 
 trial fails at code 31, or when the output was not settled at a trial. The sequence is given edge
 by edge in the reference manual.
 
+The shaper's baseline is still recovering from the last trial when done rises. The
+characteristics below are for a charge 2.35 us after done, which at the slow corner returns
+within 0.14 %. At the slow corner a 10 fC charge 0.3 us after done was still 5.8 % of its peak
+off its starting level between 300 ns and 1 us after the charge, as the baseline was moving by
+about 15 mV/us, so it did not return within 1 % (the channel bench with only the time of its
+charge changed, one run).
+
 Characteristics
 ---------------
 
@@ -146,7 +163,11 @@ Figures are from ``signoff run signoff/channel.toml`` (the CI run of this design
 names another run. In that run the preamplifier core is simulated as extracted from its layout,
 with capacitance only, and every other block from its schematic with estimated wire loads
 ("extracted core" below). ENC is a .noise estimate at the calibrated code. Mismatch figures are
-the spread over 10 fixed-seed samples at each corner unless stated.
+the spread over 10 fixed-seed samples at each corner unless stated. The figures are for sh_out
+unloaded and a charge 2.35 us after done. A capacitance on sh_out lengthens the peaking: at the
+slow corner 100 fF gave 29.4 ns (28.9 ns unloaded) and 0.5 pF 31.8 ns, above the 30 ns limit
+(the channel bench with the load added at sh_out, one run each); at the fast corner 100 fF gave
+21.9 ns.
 
 .. list-table:: Rows of the specification
    :header-rows: 1

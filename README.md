@@ -9,8 +9,8 @@ drains at the input's own DC level. At start-up a SystemVerilog controller injec
 comparator with offset storage judge the preamplifier output one 10 MHz period later, and searches
 the 5-bit feedback-current DAC for the smallest current that passes, since that current carries
 the least parallel noise. A power-on block on transistors holds the controller until the supply
-and the bias are up, so the channel calibrates after a supply ramp of any length, and a channel
-whose preamplifier has not settled reports fail. The preamplifier's core is drawn.
+and the bias are up, so the channel calibrates after the 1 us and 10 us supply ramps run in CI
+with rst_n tied to the supply, and a channel whose preamplifier has not settled reports fail. The preamplifier's core is drawn.
 
 ```
   detector      +----------------+ out  +------------+
@@ -88,8 +88,8 @@ The project's own rows, from the same run:
 With 100 us supply ramps (`make ramp-record`, outside CI) and rst_n driven from the supply, the
 power-on block's supply-held check raised fail at slow as intended, but at tt and fast the first
 calibration kept a wrong code with fail low; the calibrated code moves by about one for 50 mV of
-supply, so after a ramp slower than 50 mV/us rst_n must be pulsed low once the supply is at its
-level. The shaper's linear range is still that of the committed design, about 7 fC at tt; a
+supply, so after a ramp longer than 10 us rst_n must be pulsed low once the supply is at its
+level; on a 20 us ramp at tt and fast the first calibration already ended with fail. The shaper's linear range is still that of the committed design, about 7 fC at tt; a
 redesign that met both range rows lost bias_startup at slow and shaper_stability at fast, and is
 not kept. All 30 mismatch samples calibrate. `signoff run signoff/preamp_core.toml` signs the
 drawn core off on its own: zero DRC errors in the kit's KLayout deck, an LVS match, zero violations of the
