@@ -184,7 +184,7 @@ slow corner 100 fF gave 29.4 ns (28.9 ns unloaded) and 0.5 pF 31.8 ns, above the
      - 20 to 30
      - 23.0
      - 28.9
-     - 20.8
+     - 20.9
      -
      - extracted core
    * - ENC at 2 pF, .noise estimate (e-)
@@ -198,8 +198,8 @@ slow corner 100 fF gave 29.4 ns (28.9 ns unloaded) and 0.5 pF 31.8 ns, above the
      - at most 1
      - 0.13
      - 0.13
-     - 0.40
-     - 0.05 to 0.45
+     - 0.39
+     - 0.05 to 0.46
      - extracted core
    * - calibration cycles
      - at most 64
@@ -210,9 +210,9 @@ slow corner 100 fF gave 29.4 ns (28.9 ns unloaded) and 0.5 pF 31.8 ns, above the
      - extracted core
    * - preamplifier loop phase margin, 0 to 5 pF (deg)
      - at least 55
-     - 92.2
-     - 93.4
-     - 90.5
+     - 92.5
+     - 93.8
+     - 90.7
      -
      - extracted core
    * - supply power after calibration (mW)
@@ -240,7 +240,7 @@ slow corner 100 fF gave 29.4 ns (28.9 ns unloaded) and 0.5 pF 31.8 ns, above the
      - at most 2
      - 1.57
      - 1.95
-     - 1.39
+     - 1.38
      -
      - extracted core
    * - noise model against the transistors on ENC (%)
@@ -259,7 +259,7 @@ slow corner 100 fF gave 29.4 ns (28.9 ns unloaded) and 0.5 pF 31.8 ns, above the
      - RTL in Icarus
    * - controller setup / hold slack, slow and fast, 5 % derate (ns)
      - at least 0
-     - 8.43 / 0.09
+     - 8.44 / 0.10
      -
      -
      -
@@ -294,45 +294,45 @@ which gates nothing, since the shaper's tail filter was shortened to settle the 
      - 8 to 11, 12 to 22, 5 to 7
    * - feedback time constant (ns)
      - 50 to 250
-     - 85.4
+     - 85.5
      - 91.1
-     - 74.6
-     - 74 to 86, 68 to 101, 64 to 82
+     - 74.8
+     - 79 to 91, 70 to 106, 69 to 82
    * - calibration step ratio
      - at least 0.95
-     - 0.895
+     - 0.894
      - 0.899
      - 0.905
      -
    * - trial baseline (mV)
      - at most 2
      - 1.46
-     - 1.50
-     - 2.51
+     - 1.49
+     - 2.55
      -
    * - vcm excursion during 10 fC (mV)
      - at most 1
-     - 0.17
-     - 0.14
-     - 0.48
+     - 0.12
+     - 0.11
+     - 0.40
      -
    * - baseline shift over codes 4 to 31 (mV)
      - at most 2
-     - 0.54
-     - 0.25
-     - 0.38
+     - 0.49
+     - 0.21
+     - 0.29
      -
    * - replica servo phase margin (deg)
      - at least 55
      - 69.3
      - 77.8
-     - 61.4
+     - 61.6
      -
    * - vref and vcm follower phase margin (deg)
      - at least 55
-     - 71.5
-     - 71.8
-     - 71.0
+     - 72.8
+     - 72.6
+     - 72.8
      -
    * - comparator threshold (mV)
      - 13 to 17
@@ -445,12 +445,21 @@ doc/failures.md.
    * - Item
      - State
    * - calibration step ratio
-     - 0.895, 0.899 and 0.905 against at least 0.95; Mf's weak-inversion current grows during the
+     - 0.894, 0.899 and 0.905 against at least 0.95; Mf's weak-inversion current grows during the
        rise of a large step
    * - trial baseline
-     - 2.51 mV at fast against at most 2 mV; the replica servo is slow at low codes
+     - 2.55 mV at fast against at most 2 mV; the replica servo is slow at low codes
+   * - peaking time with ff devices and bcs passives at 1.32 V and -20 C
+     - 18.8 ns against at least 20 ns (row peaking_time_fast_cold); the shaper amplifiers are at
+       their fastest there while the RC constants are at their shortest
    * - the same two rows at the crossings
      - step ratio 0.86 to 0.94, trial baselines 2.8 to 5.0 mV at three crossings
-
-The channel is linear to 7 fC only (see the charge curve). No row of the specification bounds the
-linear range, and it is not on the pending list.
+   * - gain at 20 fC against 2 fC, and the tail after 50 fC
+     - 27.3, 40.9 and 18.4 % against at most 2 %, and 1.15 % at fast against at most 1 %; the
+       shaper's first stage runs out of swing above about 7 fC (see the charge curve)
+   * - 100 us supply ramps, outside CI
+     - with rst_n driven from the supply, the first calibration kept a wrong code with fail low at
+       tt and fast
+   * - the planted fault of the replica loop's capacitor
+     - in CI the faulted replica bench does not finish within its time, so that row gives no
+       value instead of a fail

@@ -44,20 +44,20 @@ figures and reasons.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| peaking_time | 20 to 30 ns | 23.0 | 28.9 | 20.8 | channel |
+| peaking_time | 20 to 30 ns | 23.0 | 28.9 | 20.9 | channel |
 | enc (.noise estimate) | at most 500 e- | 297 | 275 | 360 | enc |
 | enc_stretch (.noise estimate, gates nothing) | at most 350 e- | 297 | 275 | 360 (missed) | enc |
 | baseline_return | at most 1 % | 0.13 | 0.13 | 0.40 | channel |
-| baseline_return_mismatch, 10 samples a corner | at most 1 % | 0.11 to 0.19 | 0.05 to 0.15 | 0.38 to 0.45 | channel |
+| baseline_return_mismatch, 10 samples a corner | at most 1 % | 0.12 to 0.20 | 0.05 to 0.15 | 0.36 to 0.46 | channel |
 | calibration_cycles | at most 64 | 63 | 63 | 63 | channel |
-| phase_margin, 0 to 5 pF | at least 55 deg | 92.2 | 93.4 | 90.5 | loop |
+| phase_margin, 0 to 5 pF | at least 55 deg | 92.5 | 93.8 | 90.7 | loop |
 | power | at most 2 mW at tt | 1.87 | | | channel |
 | function, function_typical | 5 to 40 mV/fC | 11.5 | 10.7 | 7.5 | channel |
 | shaper_stability | at least 55 deg | 106.9 | 111.0 | 103.4 | shaper_loop |
-| bias_startup | at most 2 us | 1.57 | 1.95 | 1.39 | startup |
+| bias_startup | at most 2 us | 1.57 | 1.95 | 1.38 | startup |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic |
 | model_agreement | at most 10 % | 3.4 | 2.6 | 5.9 | model |
-| flow_setup_slack, flow_hold_slack (slow and fast, 5 % derate) | at least 0 ns | 8.43, 0.09 | | | flow |
+| flow_setup_slack, flow_hold_slack (slow and fast, 5 % derate) | at least 0 ns | 8.44, 0.10 | | | flow |
 | flow_routing | 0 | 0 | | | flow |
 
 The project's own rows, from the same run:
@@ -65,13 +65,13 @@ The project's own rows, from the same run:
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
 | calibration_code | 4 to 27 | 9 | 17 | 6 | channel |
-| feedback_time_constant | 50 to 250 ns | 85.4 | 91.1 | 74.6 | channel |
+| feedback_time_constant | 50 to 250 ns | 85.5 | 91.1 | 74.8 | channel |
 | calibration_step_ratio | at least 0.95 | 0.894 | 0.899 | 0.905 | channel (not met) |
 | trial_baseline | at most 2 mV | 1.46 | 1.49 | 2.55 | channel (not met) |
-| vcm_excursion | at most 1 mV | 0.17 | 0.14 | 0.48 | channel |
-| baseline_shift | at most 2 mV | 0.54 | 0.25 | 0.38 | baseline_shift |
-| replica_loop_stability | at least 55 deg | 69.3 | 77.8 | 61.4 | replica |
-| follower_stability | at least 55 deg | 71.5 | 71.8 | 71.0 | followers |
+| vcm_excursion | at most 1 mV | 0.12 | 0.11 | 0.40 | channel |
+| baseline_shift | at most 2 mV | 0.49 | 0.21 | 0.29 | baseline_shift |
+| replica_loop_stability | at least 55 deg | 69.3 | 77.8 | 61.6 | replica |
+| follower_stability | at least 55 deg | 72.8 | 72.6 | 72.8 | followers |
 | comparator_offset, sigma | at most 0.7 mV | 0.43 (30 samples) | 0.49 (10) | 0.61 (10) | comparator |
 | comparator_threshold | 13 to 17 mV | 15.4 | 16.1 | 15.2 | comparator |
 | comparator_decision_time | at most 10 ns | 3.5 | 5.3 | 2.6 | comparator |
@@ -79,11 +79,12 @@ The project's own rows, from the same run:
 | vcal_coupling | at most 1 e-/mV | 0.0002 | 0.0001 | 0.0002 | enc |
 | logic_random_decisions | 0 | 0 | | | logic |
 | ramp_bias_startup, 10 us ramp | at most 2 us | 0.27 | 0.62 | 0.06 | startup_ramp |
-| ready_after_ramp, 10 us ramp | 0 to 2 us | 0.27 | 0.62 | 0.05 | startup_ramp |
+| ready_after_ramp, 10 us ramp | 0 to 2 us | 0.27 | 0.62 | 0.06 | startup_ramp |
 | ramp_calibration, 10 us ramp | at most 1 code | 0 | 0 | 0 | ramp_calibration |
 | early_reset, 10 us ramp | at most 1 code | 0 | 0 | 0 | early_reset |
 | linearity_20fc | at most 2 % | 27.3 | 40.9 | 18.4 | range (not met) |
 | overload_recovery | at most 1 % | 0.43 | 0.19 | 1.15 | range (not met) |
+| peaking_time_fast_cold (ff devices, bcs passives, 1.32 V, -20 C) | 20 to 30 ns | | | 18.8 | channel (not met) |
 
 With 100 us supply ramps (`make ramp-record`, outside CI) and rst_n driven from the supply, the
 power-on block's supply-held check raised fail at slow as intended, but at tt and fast the first
@@ -94,10 +95,11 @@ redesign that met both range rows lost bias_startup at slow and shaper_stability
 not kept. All 30 mismatch samples calibrate. `signoff run signoff/preamp_core.toml` signs the
 drawn core off on its own: zero DRC errors in the kit's KLayout deck, an LVS match, zero violations of the
 project's own check of LU.b and the wide-metal spacing rules (`layout/rules.py`), and the planted
-layout fault caught. The channel's own run catches its four planted faults: the replica loop's
-capacitor left at its earlier size (replica_loop_stability), the servo's gain resistor drawn ten
-times short (baseline_shift), the controller's fail flag left out of its reset (logic_reset) and
-the power-on block's slope capacitor drawn to ground (ready_after_ramp).
+layout fault caught. The channel's own run catches three of its four planted faults: the servo's
+gain resistor drawn ten times short (baseline_shift), the controller's fail flag left out of its
+reset (logic_reset) and the power-on block's slope capacitor drawn to ground (ready_after_ramp).
+The fourth, the replica loop's capacitor left at its earlier size, gives no value within the
+bench's time, and stands in `signoff/pending`.
 The crossings of the specification's ranges are recorded in
 `doc/crossings.rst`.
 
