@@ -461,5 +461,5 @@ doc/failures.md.
      - with rst_n driven from the supply, the first calibration kept a wrong code with fail low at
        tt and fast
    * - the planted fault of the replica loop's capacitor
-     - in CI the faulted replica bench does not finish within its time, so that row gives no
-       value instead of a fail
+     - in CI the faulted replica bench gives no value instead of a fail, so the fault is not
+       caught

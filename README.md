@@ -98,8 +98,9 @@ project's own check of LU.b and the wide-metal spacing rules (`layout/rules.py`)
 layout fault caught. The channel's own run catches three of its four planted faults: the servo's
 gain resistor drawn ten times short (baseline_shift), the controller's fail flag left out of its
 reset (logic_reset) and the power-on block's slope capacitor drawn to ground (ready_after_ramp).
-The fourth, the replica loop's capacitor left at its earlier size, gives no value within the
-bench's time, and stands in `signoff/pending`.
+The fourth, the replica loop's capacitor left at its earlier size, is not caught: the faulted
+replica bench gives no value instead of a fail (in the last CI run it found no loop-gain crossing
+at fast), and it stands in `signoff/pending`.
 The crossings of the specification's ranges are recorded in
 `doc/crossings.rst`.
 
