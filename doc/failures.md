@@ -223,7 +223,9 @@ amplifier's mirror 8/1 um with 12 tail units, put the output pole on the gate of
 (about 1.8 pF, whose oxide spreads by 4 % against 10 % for cap_cmim) behind 3.1 kOhm, and
 shortened R2 and R4 by 11 %. The channel bench gave 24.8, 28.8 and 20.6 ns at tt, slow and fast,
 21.6 ns at ff, -20 C and 1.32 V, and 21.7 to 27.7 ns at eleven crossings of supply and
-temperature; the ENC estimate read 299.8, 276.7 and 323.8 e- and the power at tt 1.93 mW. In its
+temperature; the ENC estimate read 299.8, 276.7 and 323.8 e- and the power at tt 1.93 mW. Its
+reference first started only by leakage at the fast corner (4.3 us), because the release device of
+its start-up watched nbs, which rests near 0.25 V; it was moved to the cascode gate. In its
 clean-clone CI run ngspice stopped with "timestep too small" in three runs, each at the edge of a
 latch: the power-on block's ready latch in startup_ramp at slow (10.62 us, trouble with node vdd),
 and the comparator's SR latch in mismatch sample 4 of the channel bench at tt (5.155 us). Both
