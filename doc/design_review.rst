@@ -236,6 +236,11 @@ and by reading every netlist. Each finding below is fixed at its cause or stands
      - A gm/ID table of sg13_lv_pmos and a delay table of the injection plate's driver at three
        corners, each with its generator (``make tables``).
      - tests of the table generators
+   * - C14
+     - Peaking 18.8 ns at ff, bcs, 1.32 V, -20 C; no corner paired fast devices with cold.
+     - blocks peaking_time
+     - Not fixed: a MOS-gate output pole met it, but ngspice stopped at latch edges.
+     - row peaking_time_fast_cold, in signoff/pending
 
 Review of the revised design
 ----------------------------
@@ -397,10 +402,10 @@ drawing plan (F2, F4) are entered when those blocks are drawn.
        the 100 us ramps are recorded outside CI, and a planted fault (the slope detector's
        capacitor drawn to ground instead of vdd) is aimed at the startup_ramp bench, where it
        moves the release 2.0, 0.2 and 3.1 us ahead of the end of the ramp at tt, slow and fast.
-       The 100 us record shows that the finding is not closed yet: on a ramp slower than the
-       slope detector's 50 mV/us the level detector alone releases the controller, below the
-       supply range. The calibrated code moves by about one for 50 mV of supply (channel bench
-       at 0.95 to 1.05 V), so no fixed level can serve, and the power-on block now raises fail
-       when the supply rises during a calibration; in the record it did so at slow but not at
-       tt and fast.
+       The finding is not closed yet: on a 20 us ramp (about 60 mV/us) the controller was
+       released during the ramp at tt and fast, and on the 100 us record the level detector alone
+       releases it, below the supply range. The calibrated code moves by about one for 50 mV of
+       supply (channel bench at 0.95 to 1.05 V), so no fixed level can serve, and the power-on
+       block now raises fail when the supply rises during a calibration; in the record it did so
+       at slow but not at tt and fast.
      - the fault slope_capacitor_on_ground in signoff/channel.toml; ``make ramp-record``
