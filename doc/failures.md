@@ -238,25 +238,26 @@ on the branch shaper-own-reference.
 The fifth attempt split r6, 11.4 um to sh_out and 0.5 um from sh_out to the PMOS gate, the same 3.1
 kOhm. Both saved decks finished, and so did saved decks of the channel at slow and fast and of
 startup_ramp at tt and fast. In its clean-clone CI run the startup bench at tt stopped instead
-("timestep too small" at 1.57 us, trouble with node vdd), as the power-on latches of the bench's two
-copies switched together. The stops follow the time points rather than the circuit: on that deck an
-NMOS gate to vss stopped without the split and finished with it, the unsplit PMOS finished, and the
-unsplit PMOS with rshunt = 1e12 stopped. rshunt = 1e12 mended the three stopped decks (startup at
-tt, startup_ramp at slow, the channel at tt sample 4) but stopped that one; trtol = 3 mended the two
-startup decks but not the channel deck, itl4 = 50 mended none, and a 1 ns largest step mended the
-startup deck (four times slower) but not the channel deck. That one always stops at 5.1554 us, where
-the comparator decides a trial near its threshold with both outputs near mid-supply, and ngspice
-gives no node ("cause unrecorded"). With the output pole back on cap_cmim (34.6 um, about 1.8 pF)
-and the shaper on its own reference, none of the six runs with it stopped, and the peaking read 20.6
-ns at ff, -20 C and 1.32 V but 19.6 ns at fast and 29.8 ns at slow (channel bench, one run each):
-without the gate oxide's smaller spread, the fast and slow corners leave the window. The sixth
-attempt, the gate of a 15/10 um NMOS to vss behind the split r6, gave 23.8, 28.3 and 20.1 ns at tt,
-slow and fast and 20.6 ns at ff, -20 C and 1.32 V, and finished the three stopped decks; it was not
-run through CI, since a pass of three decks says little when the stops move with the time points.
-Both attempts stand on the branch shaper-gate-resistor (77852c0 and 5b26ae8). Not fixed: the design
-keeps the shaper and output pole of 8f78c51, and the row peaking_time_fast_cold stays in the pending
-list. Not tried: a shaper reference whose current falls with the threshold, so that fast devices
-slow the amplifiers, or a bench that reruns a transient which stops this way.
+("timestep too small" at 1.57 us, trouble with node vdd), where the power-on latches of the bench's
+two copies switch together (read from a saved run of that deck that stopped at 1.566 us). The stops
+follow the time points rather than the circuit: on that deck an NMOS gate to vss stopped without the
+split and finished with it, the unsplit PMOS finished, and the unsplit PMOS with rshunt = 1e12
+stopped. rshunt = 1e12 mended the three stopped decks (startup at tt, startup_ramp at slow, the
+channel at tt sample 4) but stopped that one; trtol = 3 mended the two startup decks but not the
+channel deck, itl4 = 50 mended none, and a 1 ns largest step mended the startup deck (four times
+slower) but not the channel deck. That one always stops at 5.1554 us, where the comparator decides a
+trial near its threshold with both outputs near mid-supply, and ngspice gives no node ("cause
+unrecorded"). With the output pole back on cap_cmim (34.6 um, about 1.8 pF) and the shaper on its
+own reference, none of the six runs with it stopped, and the peaking read 20.6 ns at ff, -20 C and
+1.32 V but 19.6 ns at fast and 29.8 ns at slow (channel bench, one run each): without the gate
+oxide's smaller spread, the fast and slow corners leave the window. The sixth attempt, the gate of a
+15/10 um NMOS to vss behind the split r6, gave 23.8, 28.3 and 20.1 ns at tt, slow and fast and 20.6
+ns at ff, -20 C and 1.32 V, and finished the three stopped decks; it was not run through CI, since a
+pass of three decks says little when the stops move with the time points. Both attempts stand on the
+branch shaper-gate-resistor (77852c0 and 5b26ae8). Not fixed: the design keeps the shaper and output
+pole of 8f78c51, and the row peaking_time_fast_cold stays in the pending list. Not tried: a shaper
+reference whose current falls with the threshold, so that fast devices slow the amplifiers, or a
+bench that reruns a transient which stops this way.
 
 ## Bias
 
