@@ -248,16 +248,17 @@ channel deck, itl4 = 50 mended none, and a 1 ns largest step mended the startup 
 slower) but not the channel deck. That one always stops at 5.1554 us, where the comparator decides a
 trial near its threshold with both outputs near mid-supply, and ngspice gives no node ("cause
 unrecorded"). With the output pole back on cap_cmim (34.6 um, about 1.8 pF) and the shaper on its
-own reference, none of the six runs with it stopped, and the peaking read 20.6 ns at ff, -20 C and
-1.32 V but 19.6 ns at fast and 29.8 ns at slow (channel bench, one run each): without the gate
-oxide's smaller spread, the fast and slow corners leave the window. The sixth attempt, the gate of a
-15/10 um NMOS to vss behind the split r6, gave 23.8, 28.3 and 20.1 ns at tt, slow and fast and 20.6
-ns at ff, -20 C and 1.32 V, and finished the three stopped decks; it was not run through CI, since a
-pass of three decks says little when the stops move with the time points. Both attempts stand on the
-branch shaper-gate-resistor (77852c0 and 5b26ae8). Not fixed: the design keeps the shaper and output
-pole of 8f78c51, and the row peaking_time_fast_cold stays in the pending list. Not tried: a shaper
-reference whose current falls with the threshold, so that fast devices slow the amplifiers, or a
-bench that reruns a transient which stops this way.
+own reference, none of its runs stopped (four channel runs at 34.6 um, and the two stopped decks
+with 36 um), and the peaking read 20.6 ns at ff, -20 C and 1.32 V but 19.6 ns at fast and 29.8 ns at
+slow (channel bench, one run each): without the gate oxide's smaller spread, the fast and slow
+corners leave the window. The sixth attempt, the gate of a 15/10 um NMOS to vss behind the split r6,
+gave 23.8, 28.3 and 20.1 ns at tt, slow and fast and 20.6 ns at ff, -20 C and 1.32 V, and finished
+the three stopped decks; it was not run through CI, since a pass of three decks says little when the
+stops move with the time points. Both attempts stand on the branch shaper-gate-resistor (77852c0 and
+5b26ae8). Not fixed: the design keeps the shaper and output pole of 8f78c51, and the row
+peaking_time_fast_cold stays in the pending list. Not tried: a shaper reference whose current falls
+with the threshold, so that fast devices slow the amplifiers, or a bench that reruns a transient
+which stops this way.
 
 ## Bias
 
@@ -615,7 +616,10 @@ the followers bench; decks that pass keep the faster ramp, so their figures do n
 replica loop's capacitor at its earlier size, was not caught: its replica bench, whose operating
 point now comes from the slower ramp, had not finished after 30 minutes at tt and at one more
 corner, because the unstable loop oscillates through the 40 us transient, and a bench that gives
-no value does not count as a fail. Not fixed yet: the fault stands in the pending list.
+no value does not count as a fail. In the last clean-clone CI run it read -79 and -42 deg at tt
+and slow, but gave no value at fast, where the bench printed that the loop gain never crosses
+unity in the swept range; with one corner without a value the row is not counted as failed, so
+the fault is still not caught. Not fixed yet: the fault stands in the pending list.
 
 **Icarus crashed on the controller's testbench.** vvp stopped on a local bit initialised in its
 declaration inside an automatic function. Fix: the function assigns the bit in its body.
